@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# Makefile : build, tests and sign-off of the LIEDA macro
+# ----------------------------------------------------------------------------
+
+VENV    := build/venv
+PYTHON  := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OPENBLAS_NUM_THREADS := 1
+
+STIMULI := $(addprefix build/stimulus/,sine.spice active.spice sleep.spice wake.spice)
+
+.PHONY: all venv stimulus test signoff clean
+.DEFAULT_GOAL := all
+
+# ==== Python environment =====================================================
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ==== Generated bench sources ================================================
+stimulus: $(STIMULI)
+
+build/stimulus/%.spice: lieda/stimulus.py lieda/spectrum.py | venv
+	$(PYTHON) -m lieda.stimulus $* $@
+
+include $(sort $(wildcard mk/*.mk))
+
+# ==== Top-level targets ======================================================
+all: venv stimulus ctrl
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lieda.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+LIEDA sine bench: test sine from power-down
+* ----------------------------------------------------------------------------
+* sine.sp : 7 cycles in 128 updates, transistor macro
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/lieda.spice
+.include $ROOT/build/stimulus/sine.spice
+
+* ==== Supplies and references ==============================================
+Vdd     VDD      0  {vdd}
+Vss     VSS      0  0
+Vrefp   REFP_src 0  {refp}
+Rrefp   REFP_src REFP  10
+Vrefn   REFN_src 0  {refn}
+Rrefn   REFN_src REFN  10
+
+* ==== Macro and its next stage =============================================
+Xdut    VDD VSS REFP REFN OUT CLK RST_N PD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 READY lieda
+Cnext   OUT      VSS  2p
+Cready  READY    VSS  20f
+
+* ==== Record ===============================================================
+* The clock's fifth rising edge is the first to sample PD low.
+.tran 0.2n 10.5u 0 1n
+.meas tran capture_s when v(clk)='vdd/2' rise=5
+.meas tran period_s  trig v(clk) val='vdd/2' rise=5 targ v(clk) val='vdd/2' rise=6
+
+.control
+save v(out) v(clk)
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sine.txt v(out)
+.endc

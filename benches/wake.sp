@@ -1,0 +1,37 @@
+LIEDA wake bench: power-down release to output within 1 LSB
+* ----------------------------------------------------------------------------
+* wake.sp : wake-up at code 1023, then again at code 0
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/lieda.spice
+.include $ROOT/build/stimulus/wake.spice
+
+* ==== Supplies and references ==============================================
+Vdd     VDD      0  {vdd}
+Vss     VSS      0  0
+Vrefp   REFP_src 0  {refp}
+Rrefp   REFP_src REFP  10
+Vrefn   REFN_src 0  {refn}
+Rrefn   REFN_src REFN  10
+
+* ==== Macro and its next stage =============================================
+Xdut    VDD VSS REFP REFN OUT CLK RST_N PD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 READY lieda
+Cnext   OUT      VSS  2p
+Cready  READY    VSS  20f
+
+* ==== Record ===============================================================
+* PD falls at 4 periods with code 1023 and is first sampled low by the fifth
+* rising edge. It rises at 104 periods, the code becomes 0 at 110 while OUT
+* is pulled down, and PD falls again at 120, sampled by rising edge 121.
+.tran 0.2n 13.6u 0 1n
+.meas tran capture_high_s when v(clk)='vdd/2' rise=5
+.meas tran capture_low_s  when v(clk)='vdd/2' rise=121
+.meas tran out_asleep_v   find v(out) at=7.5u
+
+.control
+save v(out) v(clk)
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wake.txt v(out)
+.endc

@@ -1,0 +1,142 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : plan review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+==================================
+LIEDA plan review: findings
+==================================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed against the specification before any design work.
+Each finding below holds a failing case, its severity, the fix that the plan
+now carries, and the test or run that covers it. "Not yet" names the part
+whose arrival will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Code 1023 decoded as "ROWE at the row of tap 64" wraps to row 0, so
+       BUSE reaches taps 0 and 64 and code 1023 reads 480 LSB low.
+     - High
+     - k = 63 decodes to COL0, ROWO7 and TOP with no ROWE. Tap indices use
+       seven bits.
+     - The bus check in every operating-point deck (loop, noise), which fails
+       unless each bus reaches exactly one tap, and the loop bench at code
+       1023. The logic bench against a separate tap map and the linearity
+       run at code 1023 are not built yet.
+   * - R2
+     - The mutual string resistance between adjacent taps adds a
+       code-dependent delay that no per-tap resistor cancels, 51 dBc at
+       R_u = 634 ohm.
+     - High
+     - R_u of 65 ohm or less from four 5.73 um segments in parallel.
+       Compensation sized from the whole loaded network.
+     - The delay-against-code print of the compensation script at tt and
+       ss_cold, and the sine bench at every corner.
+   * - R3
+     - A standard nfet_01v8 switch has no overdrive at the top tap at
+       ss_cold, and its resistance rises about 40 times.
+     - High
+     - nfet_01v8_lvt switches.
+     - The tapsel block run of switch resistance against tap voltage, and the
+       sine bench at ss_cold.
+   * - R4
+     - The d_cosim shim reads output bits above 31 as bits 0 to 11.
+     - High
+     - Two wrapper instances of the controller, each with vectors of at most
+       32 bits.
+     - The loop-back test, which walks a single one across every output bit
+       of both vector widths through d_cosim and the bridges.
+   * - R5
+     - d_cosim does not run at the operating point, so .op, .ac and .noise
+       decks see every switch open and both enables low.
+     - High
+     - Operating-point decks drive lieda_core's switch lines from a decode
+       table written by a Verilator run of the RTL at build time.
+     - The enable and bus checks in the loop and noise decks.
+   * - R6
+     - The supply rows leave out the controller, whose clock runs in
+       power-down.
+     - High
+     - A clock gate stops every register but the PD synchroniser. The sleep
+       and active benches are to simulate the synthesised controller as kit
+       standard cells.
+     - Not yet. The active and sleep benches run with the d_cosim controller,
+       which draws no current, and an open item says so.
+   * - R7
+     - The start-up branch of the bias conducts into the power-down clamps.
+     - Medium
+     - A standard-threshold series switch in the start-up branch opens with
+       the clamps.
+     - The sleep bench at ff_hot and the startup bench.
+   * - R8
+     - With two cycles of latency, 128 updates fill only 126 output periods
+       of the window.
+     - Medium
+     - The code sequence runs from the start of the run and the window is
+       the 128 periods from the first update 2 us after the PD capture edge.
+     - The unit test in which an ideal staircase of the test sine reads
+       70.2 dBc, and the sine bench.
+   * - R9
+     - Clocked transients for the linearity samples do not fit CI.
+     - Medium
+     - One operating point per code through lieda_core.
+     - Not yet. The linearity bench comes with the model.
+   * - R10
+     - Gate load moves between the buses with the fine code.
+     - Medium
+     - Gate-source charge is bootstrapped by the follower, and the remaining
+       gate-drain and gate-body load is budgeted as 8 C_gd R_T < 0.05 ns.
+     - The amplifier's input load in the compensation script, and the sine
+       bench.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification gave three more cases.
+Each was checked by the shortest run that shows it, as the table states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Skew between routed switch lines moves the update instant with the
+       code. Rows 4 to 7 late by 0.5 ns at ss_cold give a second harmonic
+       near -59 dBc, and no budget entry or row sees it.
+     - High
+     - Not built yet. Switch-line arrival spread gets a share of the 0.15 ns
+       delay budget, the flow constrains it, and the sine bench is to apply
+       each line's routed delay.
+     - Not yet. An open item holds it until the controller's flow exists.
+   * - S2
+     - A clock gate that closes on the edge where the synchronised PD rises
+       freezes the enables and the wake-up count, so the macro stays on in
+       power-down or wakes at once on the next release.
+     - High
+     - The gate stays open until the count, both enables and READY are
+       clear.
+     - The sleep bench, entered from conversion, and the controller's
+       scratch sequence runs of a second wake-up and a PD pulse during
+       wake-up. The logic bench is not built yet.
+   * - S3
+     - A bias that never starts after a supply ramp reads near 0 us in a
+       bench that times the current to its own final value.
+     - Medium
+     - The startup bench fails unless the final current lies within a
+       stated band of the intended bias current.
+     - The startup bench.

@@ -1,0 +1,1 @@
+# lieda/__init__.py : LIEDA design scripts
