@@ -39,3 +39,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ==== Design reports =========================================================
+.PHONY: delay-report plots
+
+delay-report: all
+	$(PYTHON) -m lieda.compensation --corner tt
+	$(PYTHON) -m lieda.compensation --corner ss_cold
+
+plots: all
+	$(PYTHON) -m lieda.plots build/signoff/lieda/spec/sine/tt doc/sine_tt.png \
+	    --title "Test sine at tt, schematic (signoff run, sine bench)"

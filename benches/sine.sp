@@ -26,9 +26,10 @@ Cready  READY    VSS  20f
 .meas tran period_s  trig v(clk) val='vdd/2' rise=5 targ v(clk) val='vdd/2' rise=6
 
 .control
-save v(out) v(clk)
+save v(out) v(clk) v(xdut.xcore.buse) v(xdut.xcore.buso) v(xdut.amp_en)
 set wr_singlescale
 set wr_vecnames
 run
 wrdata sine.txt v(out)
+wrdata nodes.txt v(xdut.xcore.buse) v(xdut.xcore.buso) v(xdut.amp_en)
 .endc

@@ -116,7 +116,6 @@ let vt        = v(vtap)
 let ron_even  = 1m / i(VSPE)
 let ron_odd   = 1m / i(VSPO)
 let ron_top   = 1m / i(VSTE)
-let ron_odd63 = 1m / i(VSTO)
 let rcol_even = (vt - v(xpath.line_e3)) / i(VSPE)
 let rcol_odd  = (vt - v(xpath.line_o3)) / i(VSPO)
 let rtop_tap  = (vt - v(xtop.link64)) / i(VSTE)

@@ -44,3 +44,80 @@ measure (active, sleep) have no control block, and the decks that need one
 (sine, wake) only measure edge times there. ngspice also refuses a measure
 result inside a later measure's from or to, so window edges come from
 parameters of the stimulus.
+
+3. Amplifier and bias
+=====================
+
+3.1 A plain mirror load leaves no room at the bottom tap
+--------------------------------------------------------
+
+At ff_hot and 0.25 V input, the pfet_01v8_lvt pairs need their drains below
+about 0.33 V to stay saturated, while a plain NMOS mirror holds its gate at
+0.42 V or more even with nfet_01v8_lvt at 128 um. The pairs therefore feed
+two low fold nodes (about 0.2 V) held by NMOS cascodes biased from VBN, with
+two 65 uA PMOS sources into the folds. This also lifts the open-loop gain
+above 87 dB at every corner.
+
+3.2 Clamping VBP in power-down slowed the wake-up
+-------------------------------------------------
+
+The first amplifier pulled its current-source gates to VDD while EN was low.
+On wake-up that charge dragged VBP to 1.66 V, and the bias needed about
+3 us to recover. Each PMOS source now has a series switch in its drain,
+opened by EN, and the amplifier leaves VBP to the bias.
+
+3.3 Trapezoidal ringing defeated the 5 % start-up band
+------------------------------------------------------
+
+The trapezoidal rule rang the bias ammeter current by about 5 % from step
+to step, and once gave a false 19.5 us start-up at ss_cold. The startup
+bench uses Gear integration.
+
+3.4 Leaking select inverters
+----------------------------
+
+The 32 select inverters at L = 0.15 um leaked 59 nA at ff_hot in power-down.
+They now use L = 0.5 um.
+
+4. String and switch banks
+==========================
+
+4.1 Sizing each tap for its own bus alone
+-----------------------------------------
+
+The first compensation sized each tap for a step of its own bus alone, and
+the model of the test sine reached 65.8 dBc at tt. Most of the error came
+from the other bus, whose charge flows through the shared string. Sizing
+for a step in which both buses move together gave 66.7 dBc at tt, and that
+criterion is kept.
+
+4.2 Wider switches do not meet the switch-change budget
+-------------------------------------------------------
+
+At 80 um the switch-resistance change from its tt profile times the bus
+capacitance fell to 0.082 ns at ss_cold, still above the 0.05 ns budget,
+and the extra junction load cost SFDR. Junction capacitance sets a floor of
+about 50 ps at any width for nfet_01v8_lvt with its body at VSS. The 20 um
+switches are kept, and the budget stays an open item.
+
+4.3 Minimum-length PMOS drivers leaked 10 uA in power-down
+----------------------------------------------------------
+
+The first sleep run at ff_hot read 10.06 uA against the 2 uA row
+(signoff sim sleep --corner ff_hot). An operating point of each block with
+its own ammeter put 10.06 uA in lieda_tapsel, 0.5 nA in the amplifier and
+0.7 nA in the bias. The switch lines hold their code in power-down, so half
+of the line drivers' PMOS devices sit off, and a pfet_01v8 at L = 0.15 um
+leaks about 44 nA/um at ff_hot against 0.15 nA/um at 0.18 um and 6 pA/um at
+0.2 um. The driver PMOS devices now use L = 0.2 um, widened by a third to
+keep their edges. The tapsel draws 5.6 nA asleep at ff_hot, and the sleep
+bench reads 0.013 uA for the analog macro.
+
+4.4 Unit resistance above 65 ohm at the slow corners
+----------------------------------------------------
+
+Five 5.73 x 4.00 um segments give R_u = 59.9 ohm at tt, but 66.3 ohm at
+ss_cold and 69.7 ohm at ss_hot, above the 65 ohm that bounds the mutual
+string resistance. The sine bench still meets its row at both corners, so
+the unit is kept, and the limit stays an open item. Six segments would
+meet it at every corner for about 20 % more reference current.

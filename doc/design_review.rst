@@ -41,14 +41,16 @@ whose arrival will cover it.
      - R_u of 65 ohm or less from four 5.73 um segments in parallel.
        Compensation sized from the whole loaded network.
      - The delay-against-code print of the compensation script at tt and
-       ss_cold, and the sine bench at every corner.
+       ss_cold (its 0.15 ns budget is still missed and listed as open), and
+       the sine bench at every corner.
    * - R3
      - A standard nfet_01v8 switch has no overdrive at the top tap at
        ss_cold, and its resistance rises about 40 times.
      - High
      - nfet_01v8_lvt switches.
      - The tapsel block run of switch resistance against tap voltage, and the
-       sine bench at ss_cold.
+       sine bench at ss_cold. The 0.05 ns switch-change budget is missed at
+       the slow corners and listed as open.
    * - R4
      - The d_cosim shim reads output bits above 31 as bits 0 to 11.
      - High
@@ -97,7 +99,8 @@ whose arrival will cover it.
      - Gate-source charge is bootstrapped by the follower, and the remaining
        gate-drain and gate-body load is budgeted as 8 C_gd R_T < 0.05 ns.
      - The amplifier's input load in the compensation script, and the sine
-       bench.
+       bench. The moving load of about 2.3 fF a pair exceeds the 0.05 ns
+       budget and is listed as open.
 
 2. Cases of the second review
 =============================
@@ -130,9 +133,10 @@ Each was checked by the shortest run that shows it, as the table states.
      - High
      - The gate stays open until the count, both enables and READY are
        clear.
-     - The sleep bench, entered from conversion, and the controller's
-       scratch sequence runs of a second wake-up and a PD pulse during
-       wake-up. The logic bench is not built yet.
+     - The wake bench, whose second wake-up at code 0 follows a power-down
+       entered from code 1023, and the sleep bench, entered from
+       conversion. The logic bench's second wake-up and PD pulse during
+       wake-up are not built yet.
    * - S3
      - A bias that never starts after a supply ramp reads near 0 us in a
        bench that times the current to its own final value.

@@ -64,6 +64,8 @@ REF_SOURCE_OHM = 10.0
 # does not bootstrap, and 16 bus-switch junctions at about 1 fF.
 AMP_INPUT_F = 32e-15
 
+# Compensation resistors: a kit fixed width, whose 115 ohm head matches to
+# 3.7 %. The shortest, 371 ohm at tt, sets the equalised delay.
 COMP_WIDTH_UM = 2.85
 COMP_MIN_LENGTH_UM = 2.0
 COMP_MAX_LENGTH_UM = 60.0
@@ -112,6 +114,7 @@ def decode(k):
 
 
 def sine_codes():
+    # Halves round up. Sample 64 is exactly 511.5 in exact arithmetic.
     n = np.arange(SINE_SAMPLES)
     x = 511.5 + 511.5 * np.sin(2 * np.pi * SINE_CYCLES * n / SINE_SAMPLES)
     return np.floor(x + 0.5).astype(int)
@@ -160,7 +163,7 @@ class StringNetlist:
 
 
 def _statements(lines):
-    """Join continuations and drop comments; yields (first line index, text)."""
+    """Statements as [first line index, text], continuations joined, comments dropped."""
     out = []
     for index, raw in enumerate(lines):
         text = raw.split(" $ ")[0].split("\t$ ")[0].rstrip()
@@ -309,29 +312,40 @@ class Simulation:
             self.log.close()
             raise CompensationError(f"cannot start ngspice: {err}") from err
 
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
     def figures(self, expected):
         code = self.process.wait()
         self.log.close()
         text = (self.folder / f"{self.name}.log").read_text(errors="replace")
         if code != 0:
             raise CompensationError(f"ngspice run {self.name} exited with {code}")
-        figures = {}
-        for line in text.splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError as err:
-                    raise CompensationError(f"{self.name}: unreadable figure '{line.strip()}'") from err
-            elif FAILURE_LINE.search(line):
-                raise CompensationError(f"{self.name}: ngspice reported '{line.strip()}'")
-        missing = [name for name in expected if name not in figures]
-        if missing:
-            raise CompensationError(f"{self.name}: figures missing from the output: {missing[:5]}")
-        bad = [name for name in expected if not np.isfinite(figures[name])]
-        if bad:
-            raise CompensationError(f"{self.name}: figures not finite: {bad[:5]}")
-        return {name: figures[name] for name in expected}
+        return parse_figures(text, expected, self.name)
+
+
+def parse_figures(text, expected, name):
+    """The expected 'name = number' figures of an ngspice log."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError as err:
+                raise CompensationError(f"{name}: unreadable figure '{line.strip()}'") from err
+        elif FAILURE_LINE.search(line):
+            raise CompensationError(f"{name}: ngspice reported '{line.strip()}'")
+    missing = [figure for figure in expected if figure not in figures]
+    if missing:
+        raise CompensationError(f"{name}: figures missing from the output: {missing[:5]}")
+    bad = [figure for figure in expected if not np.isfinite(figures[figure])]
+    if bad:
+        raise CompensationError(f"{name}: figures not finite: {bad[:5]}")
+    return {figure: figures[figure] for figure in expected}
 
 
 # ==== Resistor characterisation =============================================
@@ -464,6 +478,17 @@ class Tapsel:
 
 # ==== Network ===============================================================
 
+def settle_linear(lu, c, source, start):
+    """Final voltages and error areas of C dv/dt = source - G v from start.
+
+    lu is G factored. The area of node i, the integral of its distance to
+    the final value, is (G^-1 C (v_final - v_start))_i, so the Elmore delay
+    of a node is its area over its move.
+    """
+    final = lu_solve(lu, source)
+    return final, lu_solve(lu, c @ (final - start))
+
+
 GROUND = {"VSS", "0", "GND"}
 
 
@@ -520,10 +545,14 @@ class Network:
             self._capacitor(self.c_static, bus, "VSS", tapsel.bus_f + AMP_INPUT_F)
         self._capacitor(self.c_static, "tapsel.link64", "VSS", tapsel.link_f)
 
-        self.lengths = np.array([netlist.compensation[t].length if t in netlist.compensation
-                                 else COMP_MIN_LENGTH_UM for t in range(TAP_COUNT)])
-        self.tap_volts = self._string_voltages()
         self._cache = {}
+        self.use_lengths([netlist.compensation[t].length if t in netlist.compensation
+                          else COMP_MIN_LENGTH_UM for t in range(TAP_COUNT)])
+        self.tap_volts = self._string_voltages()
+
+    def use_lengths(self, lengths):
+        self.lengths = np.array(lengths, dtype=float)
+        self._cache.clear()
 
     # stamps
     def _resistor(self, g, a, b, ohms):
@@ -628,9 +657,8 @@ class Network:
         """Step to coarse code k from node voltages volts: final voltages and error areas."""
         lu, c, active = self.system(k, lengths)
         final = volts.copy()
-        final[active] = lu_solve(lu, self.source[active])
         area = np.zeros_like(volts)
-        area[active] = lu_solve(lu, c @ (final[active] - volts[active]))
+        final[active], area[active] = settle_linear(lu, c, self.source[active], volts[active])
         return final, area
 
     def step_delay(self, tap, lengths):
@@ -708,7 +736,7 @@ def sine_steps(network, lengths=None):
         for n in range(SINE_SAMPLES):
             if coarse[n] == coarse[n - 1]:
                 continue
-            network.taps_on_buses(coarse[n])
+            network.taps_on_buses(coarse[n])  # raises unless each bus reaches one tap
             final, area = network.settle(coarse[n], volts, lengths)
             moves = final[buses] - volts[buses]
             delays = [area[b] / m for b, m in zip(buses, moves) if abs(m) > MOVE_THRESHOLD_V]
@@ -750,10 +778,14 @@ def characterise(corner_name, netlist, folder):
     widths = sorted({round(r.width, 4) for r in netlist.resistors} | {COMP_WIDTH_UM})
     expected = [f"{kind}{i}_{unit}" for i in range(3 * len(widths))
                 for kind, unit in (("r", "ohm"), ("c", "ff"))]
-    runs = [Simulation(characterisation_deck(corner, widths), folder, f"resistors_{corner_name}"),
-            Simulation(tapsel_deck(corner), folder, f"tapsel_{corner_name}")]
-    resistors = resistor_model(runs[0].figures(expected), widths)
-    tapsel = Tapsel.from_figures(runs[1].figures(tapsel_expected()))
+    runs = [Simulation(characterisation_deck(corner, widths), folder, f"resistors_{corner_name}")]
+    try:
+        runs.append(Simulation(tapsel_deck(corner), folder, f"tapsel_{corner_name}"))
+        resistors = resistor_model(runs[0].figures(expected), widths)
+        tapsel = Tapsel.from_figures(runs[1].figures(tapsel_expected()))
+    finally:
+        for run in runs:
+            run.stop()
     return resistors, tapsel
 
 
@@ -774,6 +806,7 @@ def report(corner_name, network, steps, uncompensated, switch_ns):
     ohms = [network.resistors.resistance(COMP_WIDTH_UM, x) for x in network.lengths]
     print(f"delay_mean_ns = {mean * 1e9:.4f}")
     print(f"delay_spread_ns = {total * 1e9:.4f}")
+    print("uncompensated: every compensation resistor at the mean length")
     print(f"delay_spread_uncompensated_ns = {bare * 1e9:.4f}")
     if switch_ns is not None:
         print(f"switch_change_ns = {switch_ns * 1e9:.4f}")
@@ -802,8 +835,7 @@ def main(argv=None):
         if args.write:
             if len(netlist.compensation) not in (0, TAP_COUNT):
                 raise CompensationError("the generated lines hold some taps but not all")
-            network.lengths = size_compensation(network)
-            network._cache.clear()
+            network.use_lengths(size_compensation(network))
             ohms = [resistors.resistance(COMP_WIDTH_UM, x) for x in network.lengths]
             write_compensation(network.lengths, ohms)
             print(f"wrote {TAP_COUNT} compensation resistors to {STRING_NETLIST.relative_to(ROOT)}")
