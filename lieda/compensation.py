@@ -59,9 +59,11 @@ REFP_V = 0.75
 REFN_V = 0.25
 REF_SOURCE_OHM = 10.0
 
-# Amplifier load on each bus. An estimate until the amplifier is characterised:
-# 16 pairs at about 1 fF of gate-drain and gate-body charge that the follower
-# does not bootstrap, and 16 bus-switch junctions at about 1 fF.
+# Amplifier load on each bus, taken as fixed. The estimate is 16 pairs at about
+# 1 fF of gate-drain and gate-body charge that the follower does not bootstrap,
+# and 16 bus-switch junctions at about 1 fF. An AC block run of the amplifier
+# at tt reads 8 to 51 fF a bus as the pairs move with the fine code, about
+# 38 fF on average, so the sizing leaves out that movement.
 AMP_INPUT_F = 32e-15
 
 # Compensation resistors: a kit fixed width, whose 115 ohm head matches to
