@@ -50,3 +50,14 @@ delay-report: all
 plots: all
 	$(PYTHON) -m lieda.plots build/signoff/lieda/spec/sine/tt doc/sine_tt.png \
 	    --title "Test sine at tt, schematic (signoff run, sine bench)"
+
+# The same macro with every compensation resistor at the mean length, to show
+# what the equalisation buys on transistors.
+.PHONY: uncompensated-sine
+uncompensated-sine: all
+	rm -rf build/uncompensated && mkdir -p build/uncompensated
+	git ls-files | rsync -a --files-from=- . build/uncompensated
+	$(PYTHON) scripts/uniform_compensation.py spice/lieda_string.spice \
+	    build/uncompensated/spice/lieda_string.spice
+	$(MAKE) -C build/uncompensated all
+	cd build/uncompensated && signoff sim signoff/lieda.toml sine --corner tt

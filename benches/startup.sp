@@ -50,6 +50,10 @@ cload_b    out_b       0           2p
 tran 1n 30u 0 5n
 meas tran final_a avg i(vmeter_a) from=25u to=30u
 meas tran final_b avg i(vmeter_b) from=25u to=30u
+let bias_final_ua = final_a * 1e6
+print bias_final_ua
+let bias_final_ua = final_b * 1e6
+print bias_final_ua
 
 if final_a < 20u | final_a > 80u
   echo "Error: release case ends at $&final_a A, outside the 20 to 80 uA band of a running bias"

@@ -26,7 +26,6 @@ Cready  READY    VSS  20f
 .tran 0.2n 13.6u 0 1n
 .meas tran capture_high_s when v(clk)='vdd/2' rise=5
 .meas tran capture_low_s  when v(clk)='vdd/2' rise=121
-.meas tran out_asleep_v   find v(out) at=7.5u
 
 .control
 save v(out) v(clk)
@@ -34,4 +33,10 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata wake.txt v(out)
+
+* OUT must fall from code 1023 once the macro is asleep again
+meas tran out_awake_v  find v(out) at=6.45u
+meas tran out_asleep_v find v(out) at=7.45u
+let sleep_drop_mv = (out_awake_v - out_asleep_v) * 1e3
+print sleep_drop_mv
 .endc

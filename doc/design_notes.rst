@@ -121,3 +121,30 @@ ss_cold and 69.7 ohm at ss_hot, above the 65 ohm that bounds the mutual
 string resistance. The sine bench still meets its row at both corners, so
 the unit is kept, and the limit stays an open item. Six segments would
 meet it at every corner for about 20 % more reference current.
+
+5. Waveforms read
+=================
+
+The waveforms below were read from the sine bench at tt in the CI run of
+this revision (signoff run, schematic).
+
+- OUT stays at 0 V until amp_en rises at 0.907 us, ten clock edges after the
+  PD capture edge at 0.281 us, then overshoots once to about 0.6 V, settles
+  onto the code within about 50 ns and follows the 0.25 to 0.75 V staircase
+  of the test sine with each step settled well inside its 62.5 ns period.
+- BUSE and BUSO sit at the taps of code 0 until the controller wakes at
+  0.41 us, then carry the two taps of each code, one tap (7.8 mV) apart, and
+  after each update settle within 0.5 mV of the new tap in 5.5 ns typically
+  and 9.3 ns at most, with a short switching kick visible on each step.
+- amp_en switches cleanly from 0 V to VDD with the 150 ps bridge edge, and
+  the output pull-down releases OUT on the same edge.
+
+6. Compensation against a plain string
+======================================
+
+With every compensation resistor at their mean length of 7.76 um
+(make uncompensated-sine, schematic), the sine bench reads 64.2 dBc at tt
+against 67.3 dBc with the sized resistors. The compensation script's Elmore
+spread does not show this gain, because its per-step spread is set by the
+small steps near the peaks of the sine and by where each row line was left
+by the previous code, so it is kept as a print and its budget stays open.

@@ -133,14 +133,17 @@ Each was checked by the shortest run that shows it, as the table states.
      - High
      - The gate stays open until the count, both enables and READY are
        clear.
-     - The wake bench, whose second wake-up at code 0 follows a power-down
-       entered from code 1023, and the sleep bench, entered from
-       conversion. The logic bench's second wake-up and PD pulse during
-       wake-up are not built yet.
+     - The row sleep_after_activity, which requires OUT to fall by 0.7 V
+       once the macro powers down after converting at code 1023, the wake
+       bench's second wake-up at code 0 after that power-down, and the sleep
+       bench, entered from conversion. The logic bench's second wake-up and
+       PD pulse during wake-up are not built yet.
    * - S3
      - A bias that never starts after a supply ramp reads near 0 us in a
        bench that times the current to its own final value.
      - Medium
      - The startup bench fails unless the final current lies within a
        stated band of the intended bias current.
-     - The startup bench.
+     - The row bias_running, which holds the final bias current of both
+       start-up cases within 20 to 80 uA, and the startup bench, which
+       prints an error line outside that band.
