@@ -75,7 +75,14 @@ wake-ups, cases), the worst is given.
 | Active current (mA) | 0.520 | | | | at most 1.4 | active |
 | Power-down current (uA) | | | | 0.013 | at most 2 | sleep |
 | Output noise, 1 kHz to 8 MHz, 85 C (uVrms) | 64.3 | | 65.2 | 63.3 | at most 120 | noise |
+| OUT fall on power-down after code 1023 (mV) | 748 | 748 | 748 | 748 | at least 700 | wake |
+| Final bias current, both start-up cases (uA) | 42.7 | 31.3 | 40.7 | 57.3 | 20 to 80 | startup |
 | INL, DNL, model agreement, logic, flow | | | | | | not built yet |
+
+The last two rows are the project's own, in `signoff/lieda.toml`. The first
+fails if the clock gate closes before the enables are cleared, so that the
+amplifier stays on after a power-down that follows conversion. The second
+fails for a bias that never leaves its zero-current state.
 
 Note that the active and sleep figures leave out the controller, because
 d_cosim draws no current. They cover the analog macro and the switch-line
@@ -171,7 +178,7 @@ On a fresh machine these two commands do all the set-up and run the work:
     make test       # build everything, then the unit and interface tests
 
 `.ci/run` installs the system packages, runs both and prints the open items
-of `signoff/pending`. The CI run of this revision took 900 s of wall time on 8 cores, of which the sign-off run took about 13 minutes.
+of `signoff/pending`. The CI run of this revision took 832 s of wall time on 8 cores, of which the sign-off run took about 12 minutes.
 
 Longer runs are make targets: `make delay-report` prints the compensation
 script's delay against code at tt and ss_cold, and `make uncompensated-sine`
