@@ -7,7 +7,11 @@ LIEDA design notes
 =========================
 
 Each note below records one failure met while building the macro, its cause
-and the fix that the sources now carry.
+and the fix that the sources now carry. Figures of versions that no longer
+exist come from scratch runs of those versions on the schematic, or from
+the string's scratch model with an ideal amplifier where a note says so, and
+cannot be rerun from this checkout. Figures of the current design name their
+bench.
 
 1. Controller link
 ==================
@@ -55,8 +59,8 @@ At ff_hot and 0.25 V input, the pfet_01v8_lvt pairs need their drains below
 about 0.33 V to stay saturated, while a plain NMOS mirror holds its gate at
 0.42 V or more even with nfet_01v8_lvt at 128 um. The pairs therefore feed
 two low fold nodes (about 0.2 V) held by NMOS cascodes biased from VBN, with
-two 65 uA PMOS sources into the folds. This also lifts the open-loop gain
-above 87 dB at every corner.
+two 65 uA PMOS sources into the folds. This also lifts the loop gain at
+1 kHz above 87 dB at every corner (loop bench).
 
 3.2 Clamping VBP in power-down slowed the wake-up
 -------------------------------------------------
@@ -89,7 +93,8 @@ The first compensation sized each tap for a step of its own bus alone, and
 the model of the test sine reached 65.8 dBc at tt. Most of the error came
 from the other bus, whose charge flows through the shared string. Sizing
 for a step in which both buses move together gave 66.7 dBc at tt, and that
-criterion is kept.
+criterion is kept. Both figures come from the string's scratch model with an
+ideal amplifier.
 
 4.2 Wider switches do not meet the switch-change budget
 -------------------------------------------------------
@@ -110,15 +115,15 @@ its own ammeter put 10.06 uA in lieda_tapsel, 0.5 nA in the amplifier and
 of the line drivers' PMOS devices sit off, and a pfet_01v8 at L = 0.15 um
 leaks about 44 nA/um at ff_hot against 0.15 nA/um at 0.18 um and 6 pA/um at
 0.2 um. The driver PMOS devices now use L = 0.2 um, widened by a third to
-keep their edges. The tapsel draws 5.6 nA asleep at ff_hot, and the sleep
-bench reads 0.013 uA for the analog macro.
+keep their edges. In a scratch operating point the tapsel now draws 5.6 nA
+asleep at ff_hot, and the sleep bench reads 0.013 uA for the analog macro.
 
 4.4 Unit resistance above 65 ohm at the slow corners
 ----------------------------------------------------
 
 Five 5.73 x 4.00 um segments give R_u = 59.9 ohm at tt, but 66.3 ohm at
-ss_cold and 69.7 ohm at ss_hot, above the 65 ohm that bounds the mutual
-string resistance. The sine bench still meets its row at both corners, so
+ss_cold and 69.7 ohm at ss_hot (string_unit block run, schematic), above
+the 65 ohm that bounds the mutual string resistance. The sine bench still meets its row at both corners, so
 the unit is kept, and the limit stays an open item. Six segments would
 meet it at every corner for about 20 % more reference current.
 

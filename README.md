@@ -134,13 +134,16 @@ Each block is one hand-written subcircuit in `spice/`, with the reason for
 each size beside its device. `lieda_core` holds the four analog blocks with
 the switch lines as ports, and `lieda` adds the controller.
 
-The sizes below are the ones in the netlists. The switch resistance comes
-from the tapsel block run (`signoff sim signoff/lieda.toml tapsel_ron`), and
-the amplifier figures from the loop bench of the CI run.
+The sizes below are the ones in the netlists. The unit resistance comes from
+the string block run (`signoff sim signoff/lieda.toml string_unit`), the
+switch resistance from the tapsel block run (`signoff sim
+signoff/lieda.toml tapsel_ron`), both at each corner, and the amplifier and
+bias figures from the loop and startup benches of the CI run. All are
+schematic figures.
 
 | Block | Contents |
 |---|---|
-| lieda_string | 64 units of five 5.73 x 4.00 um res_high_po segments in parallel, each its own instance (59.9 ohm at tt, 0.28 % one sigma by the kit's matching figures). 65 compensation resistors 2.85 um wide, 371 to 2676 ohm at tt. One dummy segment at each row end |
+| lieda_string | 64 units of five 5.73 x 4.00 um res_high_po segments in parallel, each its own instance (59.9 ohm at tt, 52.8 to 69.7 ohm over the corners, 0.28 % one sigma by the kit's matching figures). It carries 130.5 uA from REFP at tt and 112 to 148 uA over the corners. 65 compensation resistors 2.85 um wide, 371 to 2676 ohm at tt. One dummy segment at each row end |
 | lieda_tapsel | Odd and even column and row banks of 20 um nfet_01v8_lvt switches, a two-switch path from tap 64 to BUSE, and a two-inverter driver on every line. A selected path reads 83 to 172 ohm over 0.25 to 0.75 V at tt, 85 to 567 ohm at ss_cold and 80 to 122 ohm at ff_hot |
 | lieda_amp | Sixteen 8/0.5 um pfet_01v8_lvt pairs, each with an 8 uA tail and its own bus switches, feeding folded NMOS cascodes. NMOS common-source second stage at 203 uA, 3.4 pF MIM Miller capacitor and a res_high_po nulling resistor. Unity-gain frequency 31 to 49 MHz and loop gain at 1 kHz above 87 dB over the corners |
 | lieda_bias | Beta multiplier with a 4.8 kohm res_high_po resistor, a VBN cascode replica, a start-up branch with its own series switch, and standard-threshold clamps to the zero-current state. 31 to 57 uA over the corners |
