@@ -15,6 +15,8 @@ import numpy as np
 from scipy.linalg import lu_factor, lu_solve
 from scipy.optimize import brentq
 
+from .decode import tap_column, tap_row
+
 ROOT = Path(__file__).resolve().parents[1]
 STRING_NETLIST = ROOT / "spice" / "lieda_string.spice"
 TAPSEL_NETLIST = ROOT / "spice" / "lieda_tapsel.spice"
@@ -83,15 +85,6 @@ MOVE_THRESHOLD_V = 1e-3
 
 
 # ==== Geometry and decode ===================================================
-
-def tap_row(tap):
-    return tap // 8
-
-
-def tap_column(tap):
-    row = tap // 8
-    return tap % 8 if row % 2 == 0 else 7 - tap % 8
-
 
 def string_node(tap):
     return "REFN" if tap == 0 else "REFP" if tap == 64 else f"S{tap}"
