@@ -26,7 +26,16 @@ symbols, so the second library ran the first library's code. Each library
 is now built with hidden symbols and exports only its set-up entry
 (scripts/cosim_export.h), and both halves match the decode table.
 
-1.2 Equal irreversible numbers crash ngspice
+1.2 Registers kept zero when reset had no edge
+-----------------------------------------------
+
+With RST_N low from the start of a transient, d_cosim's two-state model
+never sees a falling reset edge, and the first controller left every switch
+line at zero, which connects no tap. The clock gate is now open while RST_N
+is low, so every register takes its reset value on a clock edge, and the
+synchroniser stores a wake request so that the all-zero start means asleep.
+
+1.3 Equal irreversible numbers crash ngspice
 --------------------------------------------
 
 Two d_cosim instances with the default irreversible value made ngspice
@@ -143,6 +152,30 @@ this revision (signoff run, schematic).
   and 9.3 ns at most, with a short switching kick visible on each step.
 - amp_en switches cleanly from 0 V to VDD with the 150 ps bridge edge, and
   the output pull-down releases OUT on the same edge.
+
+In the wake bench of the same run (tt), OUT rises at 0.907 us, overshoots
+to 0.863 V and settles at 0.748 V for code 1023. It falls at 6.66 us,
+0.16 us after PD rises, and is below 0.2 mV by 6.8 us. On the second
+wake-up it rises at 8.157 us, overshoots to 0.598 V and settles at 0.251 V
+for code 0. The overshoot on enable is a glitch of up to 0.35 V into the
+next stage before READY, which no row judges. The 1.3 mV low reading at
+code 1023 and the 1.3 mV high reading at code 0 are gain and offset, which
+the endpoint fit removes.
+
+In a scratch copy of the startup bench at ss_cold that also wrote the
+ammeter currents, the bias current rises to 27 uA within 50 ns of EN and
+creeps to its final 31.3 uA by 1.44 us. In the ramp case it is 0.014 uA at
+10 us (VDD 0.77 V), 1.8 uA at 15 us (1.17 V), 29.6 uA at 18 us and at its
+final value by the end of the ramp.
+
+In a scratch copy of the sleep bench at ff_hot that also wrote the VDD
+current and the enables, the macro draws 0.69 mA while converting, both
+enables fall together at 3.41 us, three clock edges after PD rises, and the
+VDD current decays through 0.073 uA (3.6 to 4.0 us) and 0.024 uA (4 to 5 us)
+to the 0.0128 uA that the bench averages, with peaks of 0.015 uA on clock
+edges. OUT stays below 6 uV throughout. That copy also showed the failed
+second evaluation of note 2.1, because its added control block broke the
+supply_ua measure.
 
 6. Compensation against a plain string
 ======================================

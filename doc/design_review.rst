@@ -12,7 +12,8 @@ LIEDA plan review: findings
 The plan was reviewed against the specification before any design work.
 Each finding below holds a failing case, its severity, the fix that the plan
 now carries, and the test or run that covers it. "Not yet" names the part
-whose arrival will cover it.
+whose arrival will cover it. The figures in the failing cases are the
+reviews' own estimates by calculation, not runs of this project.
 
 .. list-table::
    :header-rows: 1

@@ -106,7 +106,7 @@ coarse steps of the test sine is given below (`make delay-report`, a linear
 RC model built from schematic block runs). Its spread does not meet the
 0.15 ns budget, which stays open. On transistors the sized resistors are
 worth 3.2 dB of SFDR at tt against equal ones (`make
-uncompensated-sine`, 64.2 dBc).
+uncompensated-sine`, 64.2 dBc on the schematic).
 
 | Corner | Mean delay (ns) | Spread, sized (ns) | Spread, equal resistors (ns) |
 |---|---|---|---|
@@ -143,7 +143,7 @@ schematic figures.
 
 | Block | Contents |
 |---|---|
-| lieda_string | 64 units of five 5.73 x 4.00 um res_high_po segments in parallel, each its own instance (59.9 ohm at tt, 52.8 to 69.7 ohm over the corners, 0.28 % one sigma by the kit's matching figures). It carries 130.5 uA from REFP at tt and 112 to 148 uA over the corners. 65 compensation resistors 2.85 um wide, 371 to 2676 ohm at tt. One dummy segment at each row end |
+| lieda_string | 64 units of five 5.73 x 4.00 um res_high_po segments in parallel, each its own instance (59.9 ohm at tt, 52.8 to 69.7 ohm over the corners, 0.28 % one sigma by the kit's matching figures). It carries 130.5 uA from REFP at tt and 112 to 148 uA over the corners. 65 compensation resistors 2.85 um wide, 371 to 2676 ohm at tt by the sizing script (`make delay-report`). One dummy segment at each row end |
 | lieda_tapsel | Odd and even column and row banks of 20 um nfet_01v8_lvt switches, a two-switch path from tap 64 to BUSE, and a two-inverter driver on every line. A selected path reads 83 to 172 ohm over 0.25 to 0.75 V at tt, 85 to 567 ohm at ss_cold and 80 to 122 ohm at ff_hot |
 | lieda_amp | Sixteen 8/0.5 um pfet_01v8_lvt pairs, each with an 8 uA tail and its own bus switches, feeding folded NMOS cascodes. NMOS common-source second stage at 203 uA, 3.4 pF MIM Miller capacitor and a res_high_po nulling resistor. Unity-gain frequency 31 to 49 MHz and loop gain at 1 kHz above 87 dB over the corners |
 | lieda_bias | Beta multiplier with a 4.8 kohm res_high_po resistor, a VBN cascode replica, a start-up branch with its own series switch, and standard-threshold clamps to the zero-current state. 31 to 57 uA over the corners |
@@ -154,6 +154,9 @@ The controller (`rtl/lieda_ctrl.sv`) runs in ngspice through d_cosim and
 Verilator, as two wrapper instances of the same RTL whose output vectors
 stay within the 32 bits that the simulator's shim reads correctly. The
 edges below count rising CLK edges from the first one that samples PD low.
+They follow from the RTL (two synchroniser stages, then 8 and 24 counts
+after bias_en). The sine bench of the CI run shows amp_en at 0.907 us, ten
+edges after the capture edge at 0.281 us.
 
 | Event | Edge |
 |---|---|
