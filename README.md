@@ -184,7 +184,7 @@ On a fresh machine these two commands do all the set-up and run the work:
     make test       # build everything, then the unit and interface tests
 
 `.ci/run` installs the system packages, runs both and prints the open items
-of `signoff/pending`. The CI run of this revision took 901 s of wall time on 8 cores, of which the sign-off run took about 13 minutes.
+of `signoff/pending`. The CI run of this revision took 854 s of wall time on 8 cores, of which the sign-off run took about 13 minutes.
 
 Longer runs are make targets: `make delay-report` prints the compensation
 script's delay against code at tt and ss_cold, and `make uncompensated-sine`
