@@ -7,6 +7,7 @@ import pytest
 from scipy.linalg import expm, lu_factor
 
 from lieda import compensation as comp
+from lieda.string_netlist import NetlistError
 
 UNIT_OHM = 100.0
 SWITCH_COLUMN_OHM = 10.0
@@ -116,7 +117,7 @@ def test_sine_codes():
 def test_missing_markers_raise(tmp_path):
     path = string_file(tmp_path / "string.spice")
     path.write_text(path.read_text().replace(comp.END_MARK + "\n", ""))
-    with pytest.raises(comp.CompensationError, match="markers"):
+    with pytest.raises(NetlistError, match="markers"):
         comp.read_string_netlist(path)
 
 
@@ -124,7 +125,7 @@ def test_garbled_value_raises(tmp_path):
     path = string_file(tmp_path / "string.spice")
     path.write_text(path.read_text().replace("XU5 S5 S6 VSS sky130_fd_pr__res_high_po w=1 l=1",
                                              "XU5 S5 S6 VSS sky130_fd_pr__res_high_po w=1 l=one"))
-    with pytest.raises(comp.CompensationError, match="cannot read value"):
+    with pytest.raises(NetlistError, match="cannot read value"):
         comp.read_string_netlist(path)
 
 
