@@ -20,16 +20,17 @@ Cnext   OUT      VSS  2p
 Cready  READY    VSS  20f
 
 * ==== Record ===============================================================
-* The clock's fifth rising edge is the first to sample PD low.
-.tran 0.2n 10.5u 0 1n
-.meas tran capture_s when v(clk)='vdd/2' rise=5
-.meas tran period_s  trig v(clk) val='vdd/2' rise=5 targ v(clk) val='vdd/2' rise=6
-
+* The clock's fifth rising edge is the first to sample PD low. The analysis
+* is a control command, because ngspice -b would run a .tran card again
+* after the control section.
 .control
 save v(out) v(clk) v(xdut.xcore.buse) v(xdut.xcore.buso) v(xdut.amp_en)
 set wr_singlescale
 set wr_vecnames
-run
+tran 0.2n 10.5u 0 1n
+let half = vecmax(v(clk)) / 2
+meas tran capture_s when v(clk)=$&half rise=5
+meas tran period_s  trig v(clk) val=$&half rise=5 targ v(clk) val=$&half rise=6
 wrdata sine.txt v(out)
 wrdata nodes.txt v(xdut.xcore.buse) v(xdut.xcore.buso) v(xdut.amp_en)
 .endc

@@ -43,6 +43,18 @@ Xtop vdd 0
 VSTE      bte      vtap     -1m
 VSTO      bto      vtap     -1m
 
+* ==== Complementary variant ===============================================
+* One bank switch alone, and the same switch with a pfet_01v8_lvt half of
+* equal width at that device's least length, gate at VSS. The banks are
+* NMOS pass gates; this pair shows what a transmission gate would add.
+XNALONE   vtap     von      bna      0    sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4     as=1.45 ad=1.45 ps=10.58 pd=10.58
+XNPAIR    vtap     von      bnp      0    sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4     as=1.45 ad=1.45 ps=10.58 pd=10.58
+XPPAIR    vtap     0        bnp      vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4     as=1.45 ad=1.45 ps=10.58 pd=10.58
+XPALONE   vtap     0        bpa      vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4     as=1.45 ad=1.45 ps=10.58 pd=10.58
+VSNA      bna      vtap     -1m
+VSNP      bnp      vtap     -1m
+VSPA      bpa      vtap     -1m
+
 * ==== Node capacitance =====================================================
 * A 1 MHz probe on each bus, with the switches set so that the probe sees
 * the bus alone, the bus and a row line, or the whole selected path. The
@@ -156,6 +168,23 @@ if vecmax(ron_top) > hi
 end
 echo "ron_min_ohm = $&lo"
 echo "ron_max_ohm = $&hi"
+
+* complementary variant at 0.25, 0.5 and 0.75 V
+let r_nmos  = 1m / i(VSNA)
+let r_pmos  = 1m / i(VSPA)
+let r_tgate = 1m / i(VSNP)
+let gain_pct = 100 * (r_nmos / r_tgate - 1)
+foreach at 0 10 20
+  let mv = 250 + 25 * $at
+  let x = r_nmos[$at]
+  echo "switch_nmos_ohm_$&mv = $&x"
+  let x = r_pmos[$at]
+  echo "switch_pmos_ohm_$&mv = $&x"
+  let x = r_tgate[$at]
+  echo "switch_tgate_ohm_$&mv = $&x"
+end
+let x = vecmax(gain_pct)
+echo "tgate_conductance_gain_pct = $&x"
 
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6

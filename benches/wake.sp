@@ -20,18 +20,17 @@ Cnext   OUT      VSS  2p
 Cready  READY    VSS  20f
 
 * ==== Record ===============================================================
-* PD falls at 4 periods with code 1023 and is first sampled low by the fifth
-* rising edge. It rises at 104 periods, the code becomes 0 at 110 while OUT
-* is pulled down, and PD falls again at 120, sampled by rising edge 121.
-.tran 0.2n 13.6u 0 1n
-.meas tran capture_high_s when v(clk)='vdd/2' rise=5
-.meas tran capture_low_s  when v(clk)='vdd/2' rise=121
-
+* PD falls at 4 periods with code 1023, rises at 104 periods, the code
+* becomes 0 at 110 while OUT is pulled down, and PD falls again at 120.
+* Wake-up is timed from PD crossing half the supply at the pin.
 .control
-save v(out) v(clk)
+save v(out) v(clk) v(pd)
 set wr_singlescale
 set wr_vecnames
-run
+tran 0.2n 13.6u 0 1n
+let half = vecmax(v(clk)) / 2
+meas tran release_high_s when v(pd)=$&half fall=1
+meas tran release_low_s  when v(pd)=$&half fall=2
 wrdata wake.txt v(out)
 
 * OUT must fall from code 1023 once the macro is asleep again

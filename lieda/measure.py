@@ -11,7 +11,7 @@ from . import spectrum, waves
 
 LSB_V = 0.5 / 1024
 WAKE_DELAY_S = 2e-6       # record starts this long after the PD capture edge
-FINAL_AFTER_S = 6e-6      # wake-up is judged against OUT this long after capture
+FINAL_AFTER_S = 6e-6      # wake-up is judged against OUT this long after release
 
 
 def record_start(capture, period, delay=WAKE_DELAY_S):
@@ -28,13 +28,13 @@ def sine(folder):
     return {"sfdr_dbc": spectrum.sfdr_dbc(samples), "record_start_us": start * 1e6}
 
 
-def wake(folder, captures=("capture_high_s", "capture_low_s")):
-    """Settling time in us after each named capture edge of the run log."""
+def wake(folder, releases=("release_high_s", "release_low_s")):
+    """Settling time in us after each named PD release of the run log."""
     folder = Path(folder)
-    edges = waves.log_values(folder / "run.log", captures)
+    edges = waves.log_values(folder / "run.log", releases)
     wave = waves.read_wrdata(folder / "wake.txt", ["v(out)"])
     return [waves.settling_time(wave["time"], wave["v(out)"], edges[name], edges[name] + FINAL_AFTER_S, LSB_V) * 1e6
-            for name in captures]
+            for name in releases]
 
 
 def main(argv=None):

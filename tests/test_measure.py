@@ -244,7 +244,7 @@ def test_wake_reads_both_wake_ups_from_a_run_folder(tmp_path):
     out = np.where(time < second + 0.3e-6, out, 0.25 * (1 - np.exp(-(time - second - 0.3e-6) / tau)))
     table = np.column_stack((time, out))
     (tmp_path / "wake.txt").write_text(" time v(out)\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in table))
-    (tmp_path / "run.log").write_text(f"capture_high_s = {first}\ncapture_low_s = {second}\n")
+    (tmp_path / "run.log").write_text(f"release_high_s = {first}\nrelease_low_s = {second}\n")
     high, low = measure.wake(tmp_path)
     assert high == pytest.approx(0.5 + 0.15 * np.log(0.75 * 1024 / 0.5), rel=1e-3)
     assert low == pytest.approx(0.3 + 0.15 * np.log(0.25 * 1024 / 0.5), rel=1e-3)
