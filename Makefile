@@ -7,7 +7,7 @@ PYTHON  := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-STIMULI := $(addprefix build/stimulus/,sine.spice active.spice sleep.spice wake.spice)
+STIMULI := $(addprefix build/stimulus/,sine.spice active.spice sleep.spice wake.spice glitch.spice)
 
 .PHONY: all venv stimulus test signoff clean
 .DEFAULT_GOAL := all

@@ -7,9 +7,12 @@ import math
 import sys
 from pathlib import Path
 
-from . import spectrum, waves
+import numpy as np
+
+from . import spectrum, steps, stimulus, waves
 
 LSB_V = 0.5 / 1024
+DELAY_MIN_STEP_LSB = 16   # smaller steps give no usable effective delay
 WAKE_DELAY_S = 2e-6       # record starts this long after the PD capture edge
 FINAL_AFTER_S = 6e-6      # wake-up is judged against OUT this long after release
 
@@ -25,7 +28,60 @@ def sine(folder):
     wave = waves.read_wrdata(folder / "sine.txt", ["v(out)"])
     start = record_start(clock["capture_s"], clock["period_s"])
     samples = spectrum.resample(wave["time"], wave["v(out)"], start, clock["period_s"])
-    return {"sfdr_dbc": spectrum.sfdr_dbc(samples), "record_start_us": start * 1e6}
+    spur_bin, spur_dbc = spectrum.largest_spur(samples)
+    figures = {"sfdr_dbc": spectrum.sfdr_dbc(samples), "record_start_us": start * 1e6,
+               "spur_bin": spur_bin, "spur_dbc": spur_dbc}
+
+    sizes, delays = steps.step_delays(wave["time"], wave["v(out)"], start, clock["period_s"],
+                                      spectrum.PERIODS)
+    lsb = sizes / LSB_V
+    np.savetxt(folder / "step_delays.txt", np.column_stack((np.arange(lsb.size), lsb, delays * 1e9)),
+               fmt="%4d %9.2f %8.4f", header="update size_lsb delay_ns")
+    large = np.abs(lsb) >= DELAY_MIN_STEP_LSB
+    rising, falling = large & (lsb > 0), large & (lsb < 0)
+    if not rising.any() or not falling.any():
+        raise ValueError("the record holds no large rising or falling step")
+    figures.update({"delay_spread_ns": np.ptp(delays[large]) * 1e9,
+                    "delay_rise_ns": delays[rising].mean() * 1e9,
+                    "delay_fall_ns": delays[falling].mean() * 1e9})
+    return figures
+
+
+def glitch(folder):
+    """Largest carry glitch area in LSB ns and the worst full-scale settling time in ns."""
+    folder = Path(folder)
+    wave = waves.read_wrdata(folder / "glitch.txt", ["v(out)", "v(xdut.sel15)"])
+    time, out, line = wave["time"], wave["v(out)"], wave["v(xdut.sel15)"]
+    edges = steps.crossings(time, line, (line.max() + line.min()) / 2)
+
+    # SEL15 is k[0], so it toggles on every change of code bit 4
+    codes = stimulus.step_codes()
+    changes = [n for n in range(1, len(codes)) if (codes[n] ^ codes[n - 1]) & 16]
+    if edges.size != len(changes):
+        raise ValueError(f"SEL15 toggles {edges.size} times, the sequence {len(changes)} times")
+
+    period = stimulus.PERIOD
+    areas, settles = {}, {"rise": [], "fall": []}
+    for edge, n in zip(edges, changes):
+        hold = next((j for j in range(n + 1, len(codes)) if codes[j] != codes[n]), len(codes)) - n
+        stop = edge + hold * period - steps.END_GUARD_S
+        final = np.interp(stop, time, out)
+        before, after = codes[n - 1], codes[n]
+        if abs(after - before) == 1:
+            area = steps.error_area(time, out, edge, edge + period, final)
+            areas[f"glitch_{before}_{after}_lsb_ns"] = area / LSB_V * 1e9
+        elif {before, after} == {0, 1023}:
+            settle = steps.settle_time(time, out, edge, stop, final, LSB_V)
+            settles["rise" if after > before else "fall"].append(settle * 1e9)
+    if len(areas) != 2 * len(stimulus.MAJOR_CARRIES) or not settles["rise"] or not settles["fall"]:
+        raise ValueError("the record does not hold every carry and full-scale step")
+
+    figures = dict(areas)
+    figures["glitch_area_lsb_ns"] = max(areas.values())
+    figures["settle_rise_ns"] = max(settles["rise"])
+    figures["settle_fall_ns"] = max(settles["fall"])
+    figures["settle_ns"] = max(figures["settle_rise_ns"], figures["settle_fall_ns"])
+    return figures
 
 
 def wake(folder, releases=("release_high_s", "release_low_s")):
@@ -39,13 +95,14 @@ def wake(folder, releases=("release_high_s", "release_low_s")):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lieda.measure")
-    parser.add_argument("bench", choices=["sine", "wake"])
+    parser.add_argument("bench", choices=["sine", "wake", "glitch"])
     parser.add_argument("folder", help="run folder holding run.log and the bench's wrdata file")
     args = parser.parse_args(argv)
 
     try:
-        if args.bench == "sine":
-            for name, value in sine(args.folder).items():
+        if args.bench in ("sine", "glitch"):
+            figures = sine(args.folder) if args.bench == "sine" else glitch(args.folder)
+            for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
         else:
             for value in wake(args.folder):

@@ -56,6 +56,15 @@ def sfdr_dbc(samples, cycles=CYCLES, spur_bins=SPUR_BINS):
     return 20 * np.log10(carrier / spurs.max())
 
 
+def largest_spur(samples, cycles=CYCLES, spur_bins=SPUR_BINS):
+    """Bin of the largest spur and its level against the carrier, in dBc."""
+    samples = np.asarray(samples, dtype=float)
+    sfdr = sfdr_dbc(samples, cycles, spur_bins)
+    magnitude = np.abs(np.fft.rfft(samples))[1:spur_bins + 1]
+    magnitude[cycles - 1] = 0
+    return int(np.argmax(magnitude)) + 1, -sfdr
+
+
 def staircase(codes, points=POINTS):
     """Ideal zero-order-hold output of a code sequence, resampled like a bench record."""
     return np.repeat(np.asarray(codes, dtype=float), points)

@@ -16,6 +16,9 @@ PD_RELEASE = 4         # PD falls at this falling edge, captured half a period l
 WAKE_SLEEP = 104       # wake bench: PD rises again at this falling edge
 WAKE_CODE_ZERO = 110   # code 1023 becomes 0 here, in power-down
 WAKE_AGAIN = 120       # and PD falls again here
+STEPS_FROM = 24        # glitch bench: first code of the sequence after wake-up
+MAJOR_CARRIES = (127, 255, 511, 767)
+FULL_SCALE_HOLD = 4    # periods each full-scale code is held
 
 
 def falling_edges(periods):
@@ -36,6 +39,16 @@ def pwl(levels, times, start_level):
 
 def source(name, node, text):
     return f"V{name} {node}_drive 0 PWL({text})\nR{name} {node}_drive {node} {SOURCE_OHMS}\n"
+
+
+def step_codes():
+    """Code of every update of the glitch bench: major carries up and down, then full-scale steps."""
+    codes = [0] * STEPS_FROM
+    for carry in MAJOR_CARRIES:
+        codes += [carry] * 3 + [carry + 1] * 2 + [carry] * 2
+    for _ in range(2):
+        codes += [0] * FULL_SCALE_HOLD + [1023] * FULL_SCALE_HOLD
+    return codes + [0] * FULL_SCALE_HOLD
 
 
 def bench_sources(bench, stop):
@@ -65,13 +78,20 @@ def bench_sources(bench, stop):
         for bit in range(10):
             levels = [(code >> bit) & 1 for code in sequence]
             lines.append(source(f"d{bit}", f"D{bit}", pwl(levels[1:], times[1:], levels[0])))
+    if bench == "glitch":
+        codes = step_codes()
+        sequence = [codes[min(n, len(codes) - 1)] for n in range(periods)]
+        times = [0.0] + falling[:periods - 1]
+        for bit in range(10):
+            levels = [(code >> bit) & 1 for code in sequence]
+            lines.append(source(f"d{bit}", f"D{bit}", pwl(levels[1:], times[1:], levels[0])))
     if bench == "wake":
         for bit in range(10):
             lines.append(source(f"d{bit}", f"D{bit}", pwl([0], [falling[WAKE_CODE_ZERO - 1]], 1)))
     return "".join(lines)
 
 
-BENCHES = {"sine": 10.6e-6, "active": 4.6e-6, "sleep": 7.2e-6, "wake": 13.8e-6}
+BENCHES = {"sine": 10.6e-6, "active": 4.6e-6, "sleep": 7.2e-6, "wake": 13.8e-6, "glitch": 4.8e-6}
 
 
 def main(argv=None):

@@ -186,25 +186,25 @@ xinf15    fold_ref   fb         tail15     tail15    sky130_fd_pr__pfet_01v8_lvt
 
 * The pairs drain into low fold nodes held near 0.2 V by the cascodes, because a plain
 * NMOS diode load would push the pairs out of saturation at 0.25 V input at ff_hot.
-xsrcr     fsrc_ref   vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7 l=1 m=8        as=2.03 ad=2.03 ps=14.58 pd=14.58 $ 65 uA fold current
+* Each fold source carries the whole tail current, so stage1 slews equally fast both ways.
+xsrcr     fsrc_ref   vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7 l=1 m=16       as=2.03 ad=2.03 ps=14.58 pd=14.58 $ 130 uA: the full 128 uA tail current
 xfenr     mirror     en_b       fsrc_ref   vdd       sky130_fd_pr__pfet_01v8      w=4 l=0.15         as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series off switch
-xsrco     fsrc_out   vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7 l=1 m=8        as=2.03 ad=2.03 ps=14.58 pd=14.58 $ 65 uA fold current
+xsrco     fsrc_out   vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7 l=1 m=16       as=2.03 ad=2.03 ps=14.58 pd=14.58 $ 130 uA: the full 128 uA tail current
 xfeno     stage1     en_b       fsrc_out   vdd       sky130_fd_pr__pfet_01v8      w=4 l=0.15         as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series off switch
-xcasr     mirror     vbn        fold_ref   vss       sky130_fd_pr__nfet_01v8      w=16 l=0.5 m=8     as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 8 replica fingers: fold node at the 0.17 V of xra
-xcaso     stage1     vbn        fold_out   vss       sky130_fd_pr__nfet_01v8      w=16 l=0.5 m=8     as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 8 replica fingers: fold node at the 0.17 V of xra
-xsinkr    fold_ref   mirror     vss        vss       sky130_fd_pr__nfet_01v8      w=10 l=1 m=12      as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 130 uA at tt, saturated at 0.14 V ss_cold
-xsinko    fold_out   mirror     vss        vss       sky130_fd_pr__nfet_01v8      w=10 l=1 m=12      as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xsinkr
+xcasr     mirror     vbn        fold_ref   vss       sky130_fd_pr__nfet_01v8      w=16 l=0.5 m=16    as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 8 uA a finger as the replica: fold node at the 0.17 V of xra
+xcaso     stage1     vbn        fold_out   vss       sky130_fd_pr__nfet_01v8      w=16 l=0.5 m=16    as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 8 uA a finger as the replica: fold node at the 0.17 V of xra
+xsinkr    fold_ref   mirror     vss        vss       sky130_fd_pr__nfet_01v8      w=10 l=1 m=18      as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 194 uA at tt, saturated at 0.14 V ss_cold
+xsinko    fold_out   mirror     vss        vss       sky130_fd_pr__nfet_01v8      w=10 l=1 m=18      as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xsinkr
 
 * ==== Second stage =========================================================
 
-xload     load_src   vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7 l=1 m=25       as=2.03 ad=2.03 ps=14.58 pd=14.58 $ 200 uA
+xload     load_src   vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7 l=1 m=36       as=2.03 ad=2.03 ps=14.58 pd=14.58 $ 290 uA: OUT rises as fast as stage1 falls into 3.7 pF
 xlen      out        en_b       load_src   vdd       sky130_fd_pr__pfet_01v8      w=20 l=0.15        as=5.8 ad=5.8 ps=40.58 pd=40.58 $ series off switch
-xdrv      out        stage1     vss        vss       sky130_fd_pr__nfet_01v8      w=10 l=0.7 m=24    as=2.9 ad=2.9 ps=20.58 pd=20.58 $ saturated at 0.25 V output, ff_hot
+xdrv      out        stage1     vss        vss       sky130_fd_pr__nfet_01v8      w=10 l=0.5 m=24    as=2.9 ad=2.9 ps=20.58 pd=20.58 $ L=0.5: 1 pF of gate keeps the second pole high; saturated at 0.25 V out, ff_hot
 
 * ==== Miller network =======================================================
 
-xrz       stage1     zero       vss                  sky130_fd_pr__res_high_po    w=1 l=1                                        $ about 700 ohm, near 1/gm of xdrv
-xcc0      zero       out                             sky130_fd_pr__cap_mim_m3_1   w=29 l=29                                      $ 3.4 pF pair: UGF 32 to 49 MHz
-xcc1      zero       out                             sky130_fd_pr__cap_mim_m3_1   w=29 l=29                                      $ 3.4 pF pair: UGF 32 to 49 MHz
+xrz       stage1     zero       vss                  sky130_fd_pr__res_high_po    w=1 l=2                                        $ about 950 ohm: left-half-plane zero near twice the UGF
+xcc0      zero       out                             sky130_fd_pr__cap_mim_m3_1   w=29 l=29                                      $ 1.7 pF: 75 V/us slew on the 128 uA tail
 
 .ends lieda_amp

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# test_steps.py : step delay, glitch area and settling of OUT
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from lieda import measure, steps, stimulus
+
+LSB = steps.LSB_V
+TAU = 5e-9
+
+
+def settled_staircase(levels, period, tau=TAU, dt=0.05e-9):
+    """First-order settling onto each level in turn, update n at n periods."""
+    time = np.arange(0, len(levels) * period, dt)
+    value = np.full_like(time, levels[0], dtype=float)
+    for n in range(1, len(levels)):
+        after = time >= n * period
+        start = levels[n - 1] if n == 1 else value[np.searchsorted(time, n * period) - 1]
+        value[after] = levels[n] + (start - levels[n]) * np.exp(-(time[after] - n * period) / tau)
+    return time, value
+
+
+# ==== Known answers =========================================================
+
+def test_error_area_of_an_exponential_is_its_step_times_tau():
+    time = np.linspace(0, 200e-9, 20001)
+    value = 0.75 - 0.5 * np.exp(-time / TAU)
+    assert steps.error_area(time, value, 0, 200e-9, 0.75) == pytest.approx(0.5 * TAU, rel=1e-3)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 200e-9, 200001)
+    value = 0.25 + 0.5 * np.exp(-time / TAU)
+    expected = TAU * np.log(0.5 / LSB)
+    assert steps.settle_time(time, value, 0, 190e-9, 0.25) == pytest.approx(expected, rel=1e-3)
+
+
+def test_crossings_find_rising_and_falling_edges():
+    time = np.linspace(0, 1, 10001)
+    value = np.cos(2 * np.pi * 3 * time)
+    assert steps.crossings(time, value, 0.0, rising=True) == pytest.approx([3 / 12, 7 / 12, 11 / 12], abs=1e-3)
+    assert steps.crossings(time, value, 0.0, rising=False) == pytest.approx([1 / 12, 5 / 12, 9 / 12], abs=1e-3)
+
+
+def test_step_delays_read_tau_for_both_directions():
+    period = 62.5e-9
+    levels = [0.25, 0.30, 0.45, 0.40, 0.26, 0.50]
+    time, value = settled_staircase(levels, period)
+    sizes, delays = steps.step_delays(time, value, period, period, len(levels) - 1)
+    assert np.sign(sizes) == pytest.approx([1, 1, -1, -1, 1])
+    assert delays == pytest.approx(np.full(5, TAU), rel=2e-3)
+
+
+def test_step_delays_tell_a_slow_step_apart():
+    period = 62.5e-9
+    fast, slow = settled_staircase([0.25, 0.5], period), settled_staircase([0.25, 0.5], period, 2 * TAU)
+    assert steps.step_delays(*slow, period, period, 1)[1][0] == \
+        pytest.approx(2 * steps.step_delays(*fast, period, period, 1)[1][0], rel=3e-2)
+
+
+# ==== Glitch bench record ===================================================
+
+def glitch_record(folder, tau=TAU, spike=0.0):
+    """A record of the glitch bench's sequence with first-order settling and SEL15 = k[0]."""
+    codes = stimulus.step_codes()
+    period = stimulus.PERIOD
+    levels = [0.25 + 0.5 * code / 1024 for code in codes]
+    time, out = settled_staircase(levels, period, tau)
+    sel = np.array([(codes[min(int(t // period), len(codes) - 1)] >> 4) & 1 for t in time]) * 1.8
+    if spike:
+        edge = codes.index(512) * period
+        out = out + spike * np.exp(-np.abs(time - edge - 2e-9) / 1e-9)
+    table = np.column_stack((time, out, sel))
+    (folder / "glitch.txt").write_text(" time v(out) v(xdut.sel15)\n"
+                                       + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table))
+
+
+def test_glitch_reads_tau_and_full_scale_settling(tmp_path):
+    glitch_record(tmp_path)
+    figures = measure.glitch(tmp_path)
+    assert figures["glitch_area_lsb_ns"] == pytest.approx(TAU * 1e9, rel=1e-2)
+    assert figures["settle_ns"] == pytest.approx(TAU * np.log((1023 / 1024 * 0.5) / LSB) * 1e9, rel=1e-2)
+
+
+def test_glitch_finds_the_worst_carry(tmp_path):
+    glitch_record(tmp_path, spike=10 * LSB)
+    figures = measure.glitch(tmp_path)
+    assert figures["glitch_area_lsb_ns"] == figures["glitch_511_512_lsb_ns"]
+    assert figures["glitch_511_512_lsb_ns"] > figures["glitch_127_128_lsb_ns"] + 10
+
+
+def test_truncated_glitch_record_fails(tmp_path):
+    glitch_record(tmp_path)
+    lines = (tmp_path / "glitch.txt").read_text().splitlines()
+    (tmp_path / "glitch.txt").write_text("\n".join(lines[:len(lines) // 2]))
+    with pytest.raises(ValueError):
+        measure.glitch(tmp_path)
+    assert measure.main(["glitch", str(tmp_path)]) == 1
+
+
+def test_missing_glitch_record_fails(tmp_path):
+    assert measure.main(["glitch", str(tmp_path)]) == 1
