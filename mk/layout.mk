@@ -11,7 +11,8 @@ all: layout
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/lieda_string.py spice/lieda_string.spice lieda/string_netlist.py
+$(LAYOUT_GDS): layout/lieda_string.py lieda/string_floorplan.py lieda/string_netlist.py \
+               spice/lieda_string.spice
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the kit's Python, which has klayout"; exit 1; }
 	$(PYTHON_EXE) layout/lieda_string.py $@
 
