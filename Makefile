@@ -34,8 +34,13 @@ all: venv stimulus ctrl
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The drawn string has its own configuration. Both runs go ahead even when
+# the first fails, so that one log shows both verdicts.
 signoff: all
-	signoff run signoff/lieda.toml
+	status=0; \
+	signoff run signoff/lieda_string.toml || status=1; \
+	signoff run signoff/lieda.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
