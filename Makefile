@@ -21,7 +21,11 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ==== Generated bench sources ================================================
-stimulus: $(STIMULI)
+stimulus: $(STIMULI) build/glitch/lines.spice
+
+build/glitch/lines.spice: lieda/glitch_split.py lieda/decode.py spice/lieda_core.spice \
+                          spice/lieda_string.spice build/decode/decode.txt | venv
+	$(PYTHON) -m lieda.glitch_split build/decode/decode.txt build/glitch
 
 build/stimulus/%.spice: lieda/stimulus.py lieda/spectrum.py | venv
 	$(PYTHON) -m lieda.stimulus $* $@

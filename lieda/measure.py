@@ -10,9 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from . import spectrum, steps, stimulus, waves
+from .glitch_split import EDGE_S as SPLIT_EDGE_S
 
 LSB_V = 0.5 / 1024
 DELAY_MIN_STEP_LSB = 16   # smaller steps give no usable effective delay
+
 WAKE_DELAY_S = 2e-6       # record starts this long after the PD capture edge
 FINAL_AFTER_S = 6e-6      # wake-up is judged against OUT this long after release
 
@@ -93,15 +95,33 @@ def wake(folder, releases=("release_high_s", "release_low_s")):
             for name in releases]
 
 
+def glitch_split(folder):
+    """OUT and bus error areas of both cores of the split run, in LSB ns."""
+    folder = Path(folder)
+    names = ["v(a_out)", "v(b_out)", "v(xcore_a.buse)", "v(xcore_a.buso)",
+             "v(xcore_b.buse)", "v(xcore_b.buso)"]
+    wave = waves.read_wrdata(folder / "split.txt", names)
+    edge, stop = SPLIT_EDGE_S, SPLIT_EDGE_S + stimulus.PERIOD
+    figures = {}
+    for name in names:
+        final = np.interp(wave["time"][-1] - steps.END_GUARD_S, wave["time"], wave[name])
+        area = steps.error_area(wave["time"], wave[name], edge, stop, final)
+        label = name[2:-1].replace("xcore_", "").replace(".", "_")
+        figures[f"{label}_area_lsb_ns"] = area / LSB_V * 1e9
+    figures["string_share_lsb_ns"] = figures["a_out_area_lsb_ns"] - figures["b_out_area_lsb_ns"]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lieda.measure")
-    parser.add_argument("bench", choices=["sine", "wake", "glitch"])
+    parser.add_argument("bench", choices=["sine", "wake", "glitch", "split"])
     parser.add_argument("folder", help="run folder holding run.log and the bench's wrdata file")
     args = parser.parse_args(argv)
 
     try:
-        if args.bench in ("sine", "glitch"):
-            figures = sine(args.folder) if args.bench == "sine" else glitch(args.folder)
+        if args.bench in ("sine", "glitch", "split"):
+            measures = {"sine": sine, "glitch": glitch, "split": glitch_split}
+            figures = measures[args.bench](args.folder)
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
         else:
