@@ -102,11 +102,11 @@ def read_table(path):
     return table
 
 
-def check_code(code, levels):
+def check_code(code, levels, enables=("BIAS_EN", "AMP_EN", "READY")):
     """Raise unless the levels connect code's two taps and pairs and enable the macro."""
     k, m = code >> 4, code & 15
     problems = []
-    for net in ("BIAS_EN", "AMP_EN", "READY"):
+    for net in enables:
         if not levels[net]:
             problems.append(f"{net} is low")
 
@@ -126,6 +126,22 @@ def check_code(code, levels):
 
     if problems:
         raise ValueError(f"code {code} (k {k}, m {m}): " + "; ".join(problems))
+
+
+def line_levels(voltages, supply):
+    """Logic levels of measured line voltages (net -> volts above VSS), refusing any between the rails."""
+    levels = {}
+    for net in LINE_NETS:
+        if net not in voltages:
+            raise ValueError(f"no voltage for line {net}")
+        share = voltages[net] / supply
+        if share >= HIGH_FRACTION:
+            levels[net] = 1
+        elif share <= LOW_FRACTION:
+            levels[net] = 0
+        else:
+            raise ValueError(f"{net} sits at {voltages[net]:.3f} V, between the rails")
+    return levels
 
 
 # ==== Deck files ============================================================
