@@ -47,8 +47,8 @@ delay-report: all
 	$(PYTHON) -m lieda.compensation --corner tt
 	$(PYTHON) -m lieda.compensation --corner ss_cold
 
-plots: all
-	$(PYTHON) -m lieda.plots build/signoff/lieda/spec/sine/tt doc/sine_tt.png \
+plots: all linearity-plot
+	$(PYTHON) -m lieda.plots sine build/signoff/lieda/spec/sine/tt doc/sine_tt.png \
 	    --title "Test sine at tt, schematic (signoff run, sine bench)"
 
 # The same macro with every compensation resistor at the mean length, to show

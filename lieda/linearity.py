@@ -101,8 +101,11 @@ def transfer(taps, points):
         raise ValueError("operating points hold a non-finite output")
     inputs, errors = amplifier_error(taps, points)
 
+    # Codes above the last coarse point extend its segment's slope.
     def error(vin):
-        return np.interp(vin, inputs, errors)
+        above = np.maximum(vin - inputs[-1], 0.0)
+        slope = (errors[-1] - errors[-2]) / (inputs[-1] - inputs[-2])
+        return np.interp(vin, inputs, errors) + slope * above
 
     weights = [interpolation_weights(taps, points, error, parity) for parity in (0, 1)]
     code = np.arange(CODES)

@@ -117,6 +117,23 @@ def write_transfer(path, levels):
     Path(path).write_text("code vout_v inl_lsb\n" + "\n".join(rows) + "\n")
 
 
+def read_transfer(path):
+    """Levels of the 1024 codes from a transfer file that the bench wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no transfer file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["code", "vout_v", "inl_lsb"]:
+        raise ValueError(f"{path} does not start with the header 'code vout_v inl_lsb'")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise ValueError(f"{path} holds a line that is not numbers: {error}") from None
+    if table.shape != (linearity.CODES, 3) or not np.array_equal(table[:, 0], np.arange(linearity.CODES)):
+        raise ValueError(f"{path} does not hold one row for each of the {linearity.CODES} codes")
+    return table[:, 1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lieda.linearity_bench")
     parser.add_argument("--direct", type=int, default=0, metavar="COUNT",

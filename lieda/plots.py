@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import measure, spectrum, waves  # noqa: E402
+from . import linearity, linearity_bench, measure, spectrum, waves  # noqa: E402
 
 
 def sine_figure(folder, output, title):
@@ -41,13 +41,49 @@ def sine_figure(folder, output, title):
     figure.savefig(output, dpi=80)
 
 
+def linearity_figure(folders, output, title):
+    """INL and DNL against code of the sample with the largest INL."""
+    samples = {Path(folder): linearity_bench.read_transfer(Path(folder) / "transfer.txt")
+               for folder in folders}
+    if not samples:
+        raise ValueError("no linearity run folders given")
+    fits = {folder: linearity.endpoint_fit(levels) for folder, levels in samples.items()}
+    folder = max(fits, key=lambda name: np.max(np.abs(fits[name][0])))
+    inl, dnl = fits[folder]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.5, 4.5), sharex=True)
+    upper.plot(np.arange(inl.size), inl, linewidth=0.7)
+    upper.set_ylabel("INL (LSB)")
+    upper.set_title(f"{title}\nworst of {len(samples)} samples: {folder.name}")
+    lower.plot(np.arange(1, dnl.size + 1), dnl, linewidth=0.7)
+    lower.set_ylabel("DNL (LSB)")
+    lower.set_xlabel("code")
+    for axis, limit in ((upper, 1.0), (lower, 0.5)):
+        axis.axhline(limit, color="0.6", linewidth=0.6, linestyle="--")
+        axis.axhline(-limit, color="0.6", linewidth=0.6, linestyle="--")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    return folder
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lieda.plots")
-    parser.add_argument("folder", help="sine bench run folder")
-    parser.add_argument("output")
-    parser.add_argument("--title", default="Test sine, transistor schematic")
+    figures = parser.add_subparsers(dest="figure", required=True)
+    sine = figures.add_parser("sine", help="test sine and its spectrum")
+    sine.add_argument("folder", help="sine bench run folder")
+    sine.add_argument("output")
+    sine.add_argument("--title", default="Test sine, transistor schematic")
+    line = figures.add_parser("linearity", help="INL and DNL of the worst sample")
+    line.add_argument("folders", nargs="+", help="linearity run folders, each holding transfer.txt")
+    line.add_argument("output")
+    line.add_argument("--title", default="Endpoint-fit INL and DNL")
     args = parser.parse_args(argv)
-    sine_figure(args.folder, args.output, args.title)
+
+    if args.figure == "sine":
+        sine_figure(args.folder, args.output, args.title)
+    else:
+        folder = linearity_figure(args.folders, args.output, args.title)
+        print(f"worst sample: {folder}")
     return 0
 
 
