@@ -50,10 +50,14 @@ def run_points(codes, table, header, netlist, folder):
         text = simulation.text()
     finally:
         simulation.stop()
+    check_log(text)
+    return read_points(Path(folder) / "points.txt", codes)
+
+
+def check_log(text):
     parse_figures(text, ["points"], "linearity")
     if FALLBACK_NOTE in text.lower():
         raise SimulationError("an operating point fell back to a transient operating point")
-    return read_points(Path(folder) / "points.txt", codes)
 
 
 def read_points(path, codes):

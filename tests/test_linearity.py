@@ -233,3 +233,12 @@ def test_garbled_transfer_file_fails(tmp_path, cut):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         linearity_bench.read_transfer(path)
+
+
+def test_transient_fallback_fails():
+    log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\npoints = 41\n"
+    linearity_bench.check_log(log)
+    with pytest.raises(linearity_bench.SimulationError, match="transient"):
+        linearity_bench.check_log("Note: Transient op started\nNote: Transient op finished successfully\n" + log)
+    with pytest.raises(linearity_bench.SimulationError):
+        linearity_bench.check_log(log.replace("points = 41", ""))
