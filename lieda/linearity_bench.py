@@ -19,8 +19,7 @@ DECODE_TABLE = ROOT / "build" / "decode" / "decode.txt"
 BUS_TOLERANCE_V = 20e-6
 
 # ngspice falls back to a transient operating point when gmin and source
-# stepping both fail, and that can leave a latch in a state it would not
-# reach from a real power-up.
+# stepping both fail, which can leave a latch metastable.
 FALLBACK_NOTE = "transient op started"
 
 
@@ -43,7 +42,7 @@ def environment():
 
 
 def run_points(codes, table, header, netlist, folder):
-    """Vout, tap voltages and line levels of every code, each point checked."""
+    """Every saved vector at each code, from one dc sweep."""
     deck = linearity_deck.sweep_deck(codes, table, header, netlist)
     simulation = Simulation(deck, folder, "linearity")
     try:
@@ -157,25 +156,27 @@ def main(argv=None):
 
         first = points[codes[0]]
         taps = [first[f"v(xcore.tap{tap})"] for tap in range(linearity.TAPS)]
-        vout = {code: points[code]["v(out)"] for code in model_codes}
+        vout = {code: points[code]["v(out)"] for code in codes}
         levels = linearity.transfer(taps, {code: vout[code] for code in model_codes
                                            if code != linearity_deck.TOP_CODE})
         write_transfer(Path(where["SIGNOFF_DIR"]) / "transfer.txt", levels)
-    except (OSError, ValueError, SimulationError) as error:
+        results = {"points": len(codes), **figures(levels)}
+    except (OSError, KeyError, ValueError, SimulationError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
+    # The top code is left out of the model, so its gap checks the weights
+    # and the amplifier error above the last coarse point.
     lsb = (levels[-1] - levels[0]) / (linearity.CODES - 1)
-    print(f"points = {len(codes)}")
-    for name, value in figures(levels).items():
-        print(f"{name} = {value:.6g}")
     top = linearity_deck.TOP_CODE
-    print(f"top_code_gap_lsb = {(levels[top] - vout[top]) / lsb:.4g}")
+    results["top_code_gap_lsb"] = (levels[top] - vout[top]) / lsb
     if direct_codes:
-        gaps = np.array([(levels[code] - points[code]["v(out)"]) / lsb for code in direct_codes])
+        gaps = np.array([(levels[code] - vout[code]) / lsb for code in direct_codes])
         worst = linearity.worst_index(gaps)
-        print(f"model_gap_lsb = {abs(gaps[worst]):.4g}")
-        print(f"model_gap_code = {direct_codes[worst]}")
+        results["model_gap_lsb"] = abs(gaps[worst])
+        results["model_gap_code"] = direct_codes[worst]
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
