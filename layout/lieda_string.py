@@ -168,7 +168,9 @@ class StringArray:
             draw.box("li1", ring_left, y0, plan.junction_x(0) - END_GAP_UM / 2, y1)
             draw.box("li1", plan.junction_x(COLUMNS) + END_GAP_UM / 2, y0, ring_right, y1)
 
-        for y in (plan.seg_w / 2, plan.top_dummy_y + plan.seg_w / 2):
+        # a dummy row on each side of every unit row, and one above the top band
+        rows = [plan.dummy_row_y(row, side) for row in range(ROWS) for side in "BT"]
+        for y in rows + [plan.top_dummy_y + plan.seg_w / 2]:
             for column in range(-1, COLUMNS + 1):
                 resistor(draw, plan.column_centre(column), y, plan.seg_l, plan.seg_w,
                          horizontal=True, dummy=True)

@@ -23,6 +23,13 @@ def snap(value):
     return round(value / GRID_UM) * GRID_UM
 
 
+def on_grid(value, name):
+    """A schematic size as drawn, refused when it is off the grid."""
+    if abs(snap(value) - value) > 1e-6:
+        raise NetlistError(f"{name}: {value} um is off the {GRID_UM} um grid")
+    return snap(value)
+
+
 # ==== Serpentine =============================================================
 # Junction c lies at the left end of column c, so a row's junctions run from
 # 0 to COLUMNS. Even rows run left to right, odd rows right to left.
@@ -71,7 +78,9 @@ def band_dummies(band):
 
 def dummy_names():
     names = {f"XD{row}{side}{slot}" for row in range(ROWS) for side in "LR" for slot in DUMMY_SLOTS}
-    names |= {f"XD{edge}{column}" for edge in "BT" for column in range(COLUMNS + 2)}
+    names |= {f"XD{row}{side}{column}" for row in range(ROWS) for side in "BT"
+              for column in range(COLUMNS + 2)}
+    names |= {f"XDT{column}" for column in range(COLUMNS + 2)}
     names |= {name for band in range(ROWS) for _, name in band_dummies(band)}
     return names
 
@@ -90,7 +99,8 @@ class Floorplan:
         self.slots = max(len(segments) for segments in self.units.values())
         if self.slots > len(DUMMY_SLOTS):
             raise NetlistError(f"a unit has {self.slots} segments, the array holds {len(DUMMY_SLOTS)}")
-        self.comp = {tap: (snap(r.width), snap(r.length)) for tap, r in net.compensation.items()}
+        self.comp = {tap: (on_grid(r.width, r.name), on_grid(r.length, r.name))
+                     for tap, r in net.compensation.items()}
         if sorted(self.comp) != list(range(TAP_COUNT)):
             raise NetlistError("compensation resistors do not cover every tap")
         self.dummies = {r.name: r for r in net.resistors if re.fullmatch(r"XD\w+", r.name)}
@@ -107,8 +117,9 @@ class Floorplan:
         y = self.pitch_y
         for _ in range(ROWS):
             self.row_y.append(y)
-            y = snap(y + self.row_h + 3 * SIDE_GAP_UM + self.band_h + STUB_WIDTH_UM)
-        self.top_dummy_y = y
+            y = snap(y + self.row_h + 3 * SIDE_GAP_UM + self.band_h + STUB_WIDTH_UM
+                     + 2 * self.pitch_y)
+        self.top_dummy_y = snap(y - self.pitch_y)
 
     def _check_dummies(self):
         expected = dummy_names()
@@ -133,8 +144,13 @@ class Floorplan:
     def slot_y(self, row, slot):
         return snap(self.row_y[row] + self.seg_w / 2 + slot * self.pitch_y)
 
+    def dummy_row_y(self, row, side):
+        """Centre of the dummy row below (B) or above (T) a unit row."""
+        bottom = self.row_y[row] - self.pitch_y if side == "B" else self.row_y[row] + self.row_h + SIDE_GAP_UM
+        return snap(bottom + self.seg_w / 2)
+
     def band_y(self, band):
-        return snap(self.row_y[band] + self.row_h + SIDE_GAP_UM)
+        return snap(self.row_y[band] + self.row_h + SIDE_GAP_UM + self.pitch_y)
 
     def stub_y(self, band):
         return snap(self.band_y(band) + self.band_h + SIDE_GAP_UM)

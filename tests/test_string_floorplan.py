@@ -70,10 +70,30 @@ def test_dummies_must_match_the_drawing(tmp_path):
     with pytest.raises(NetlistError, match="XD3LF"):
         fp.Floorplan(edited_netlist(tmp_path, lambda t: re.sub(r"^XD3LF .*\n", "", t, flags=re.M)))
     with pytest.raises(NetlistError, match="shorted"):
-        fp.Floorplan(edited_netlist(tmp_path, lambda t: re.sub(r"^XDB4 +VSS", "XDB4 S4", t, flags=re.M)))
+        fp.Floorplan(edited_netlist(tmp_path, lambda t: re.sub(r"^XD3B4 +VSS", "XD3B4 S4", t, flags=re.M)))
+    with pytest.raises(NetlistError, match="XD5T9"):
+        fp.Floorplan(edited_netlist(tmp_path, lambda t: re.sub(r"^XD5T9 .*\n", "", t, flags=re.M)))
 
 
 def test_unequal_segments_are_refused(tmp_path):
     net = edited_netlist(tmp_path, lambda t: re.sub(r"^(XU9A .* l=)4\.00", r"\g<1>4.10", t, flags=re.M))
     with pytest.raises(NetlistError, match="differ in size"):
+        fp.Floorplan(net)
+
+
+def test_every_unit_row_has_dummy_rows_on_the_segment_pitch():
+    plan = fp.Floorplan(read_string_netlist())
+    for row in range(fp.ROWS):
+        assert plan.dummy_row_y(row, "B") == pytest.approx(plan.slot_y(row, -1))
+        assert plan.dummy_row_y(row, "T") == pytest.approx(plan.slot_y(row, len(fp.DUMMY_SLOTS)))
+        assert plan.band_y(row) > plan.dummy_row_y(row, "T") + plan.seg_w / 2
+    assert plan.dummy_row_y(0, "B") == pytest.approx(plan.seg_w / 2)
+    assert plan.top_dummy_y > plan.stub_y(fp.ROWS - 1) + fp.STUB_WIDTH_UM
+
+
+def test_tap_resistor_lengths_are_drawn_as_written(tmp_path):
+    net = edited_netlist(tmp_path, lambda text: text.replace("l=22.24", "l=29.915"))
+    assert fp.Floorplan(net).comp[64] == (2.85, 29.915)
+    net = edited_netlist(tmp_path, lambda text: text.replace("l=22.24", "l=22.243"))
+    with pytest.raises(NetlistError, match="XRC64.*grid"):
         fp.Floorplan(net)
