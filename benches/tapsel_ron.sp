@@ -44,7 +44,7 @@ VSTE      bte      vtap     -1m
 VSTO      bto      vtap     -1m
 
 * ==== Complementary variant ===============================================
-* One bank switch alone, and the same switch with a pfet_01v8_lvt half of
+* One row-bank switch alone, and the same switch with a pfet_01v8_lvt half of
 * equal width at that device's least length, gate at VSS. The banks are
 * NMOS pass gates; this pair shows what a transmission gate would add.
 XNALONE   vtap     von      bna      0    sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4     as=1.45 ad=1.45 ps=10.58 pd=10.58
