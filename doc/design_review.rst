@@ -32,8 +32,9 @@ reviews' own estimates by calculation, not runs of this project.
        seven bits.
      - The bus check in every operating-point deck (loop, noise), which fails
        unless each bus reaches exactly one tap, and the loop bench at code
-       1023. The logic bench against a separate tap map and the linearity
-       run at code 1023 are not built yet.
+       1023, and the linearity bench, which checks every point's taps and
+       holds code 1023 against its model. The logic bench against a
+       separate tap map is not built yet.
    * - R2
      - The mutual string resistance between adjacent taps adds a
        code-dependent delay that no per-tap resistor cancels, 51 dBc at
@@ -65,7 +66,8 @@ reviews' own estimates by calculation, not runs of this project.
      - High
      - Operating-point decks drive lieda_core's switch lines from a decode
        table written by a Verilator run of the RTL at build time.
-     - The enable and bus checks in the loop and noise decks.
+     - The enable and bus checks in the loop and noise decks and at every
+       operating point of the linearity bench.
    * - R6
      - The supply rows leave out the controller, whose clock runs in
        power-down.
@@ -93,7 +95,9 @@ reviews' own estimates by calculation, not runs of this project.
      - Clocked transients for the linearity samples do not fit CI.
      - Medium
      - One operating point per code through lieda_core.
-     - Not yet. The linearity bench comes with the model.
+     - The linearity command bench, one dc sweep of 41 operating points a
+       sample (about 17 s at tt, 28 s at ss_cold), and the CI time recorded
+       in the README.
    * - R10
      - Gate load moves between the buses with the fine code.
      - Medium
@@ -148,3 +152,98 @@ Each was checked by the shortest run that shows it, as the table states.
      - The row bias_running, which holds the final bias current of both
        start-up cases within 20 to 80 uA, and the startup bench, which
        prints an error line outside that band.
+
+3. Review of the drawn-string stage
+===================================
+
+The first landing and the revised plan for corners, mismatch, the drawn
+string, the model and the controller's flow were read once more against the
+specification. The failing cases below are the review's own calculations
+and readings of the first landing's runs. The last column names what covers
+each case now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The wake bench timed wake-up from the PD capture edge, up to one
+       clock period after PD is released at the pin.
+     - Medium
+     - Wake-up is timed from PD crossing VDD/2 at the pin.
+     - The wake bench, which measures both wake-ups from the PD crossings
+       (release_high_s, release_low_s) and keeps the second wake-up and the
+       sleep_after_activity row.
+   * - R12
+     - Five segments a unit read 66.3 ohm at ss_cold and 69.7 ohm at ss_hot,
+       above the 65 ohm bound.
+     - Medium
+     - Six segments a unit.
+     - The string_unit block run: 49.9, 55.3, 58.1 and 44.0 ohm at tt,
+       ss_cold, ss_hot and ff_hot.
+   * - R13
+     - The specification draws the banks as transmission gates, and the
+       banks are NMOS pass gates.
+     - Medium
+     - The banks stay NMOS pass gates, and the datasheet says so.
+     - The tapsel_ron block run, whose complementary variant (a 20 um
+       pfet_01v8_lvt half at 0.35 um beside a 20 um row switch) adds 3.4 to
+       16 % of conductance at 0.75 V and none below 0.5 V.
+   * - R14
+     - The compensation sizing equalised a surrogate step, and by its own
+       figure sized resistors did worse than equal ones.
+     - High
+     - Sizing on the test sine's steps as they happen, with the moving
+       amplifier load and the extracted wire capacitance.
+     - The sizing script's own figure with sized and equal resistors, and
+       the transistor delay table of ``make delay-report`` at tt and
+       ss_cold. The 0.15 ns budget is listed as open.
+   * - R15
+     - The clock that runs in power-down would break the power-down row
+       once the synthesised controller enters the sleep bench.
+     - High
+     - Only the clock-gate latch sees CLK in power-down.
+     - Not yet. It comes with the synthesised controller.
+   * - R16
+     - A unit missing one segment gives about 0.2 LSB of DNL, which the DNL
+       row passes.
+     - High
+     - The fault is aimed at the INL row, and the layout script draws the
+       segments that the schematic lists.
+     - The planted fault string_unit_five_segments, caught by the inl row
+       (a scratch run at tt read 1.87 to 2.45 LSB over 20 seeds).
+   * - R17
+     - The agreement row passes a model without settling.
+     - High
+     - Own agreement rows at ss_cold and with equal resistors, and a model
+       fault without the settling term.
+     - Not yet. It comes with the model.
+   * - R18
+     - Capacitance-only extraction hides the wire resistance of the turns.
+     - High
+     - string_dc is extracted with wire resistance, and the junctions are
+       drawn alike.
+     - string_inl with rc extraction in the string's own configuration, and
+       the planted li1 turn link, which reads over 100 LSB there. The turns
+       use plates of their own, and their extracted resistance differs from
+       an in-row junction's by at most 0.160 ohm, listed as open.
+   * - R19
+     - The amplifier's settling, not the buses, sets the slow-corner SFDR,
+       with slow falling steps from a fold current of half the tail.
+     - High
+     - Each fold source carries the whole tail current, one 1.7 pF Miller
+       capacitor, a stronger second stage and a low-impedance cascode bias.
+     - The glitch bench's full-scale settling row at every corner, and the
+       sine bench's step delays against size and direction.
+   * - R20
+     - The major-carry glitch is about seven times its budget.
+     - High
+     - The glitch_split run separates the string's shared recharge from the
+       lines' injection, and 5 um column switches cut the larger.
+     - The glitch bench and its glitch_area row at every corner, listed as
+       open while it misses the 12.5 LSB ns budget.
