@@ -58,6 +58,32 @@ measure (active, sleep) have no control block, and the decks that need one
 result inside a later measure's from or to, so window edges come from
 parameters of the stimulus.
 
+2.2 Batch ngspice ran the sine and wake transients twice
+--------------------------------------------------------
+
+The sine log at tt held two initial transient solutions, every measure
+twice and 1220 s of analysis. ngspice -b runs a deck's .tran card once more
+after a control block that calls run. The sine, wake and glitch decks now
+give their transient as a control command with control measures and no
+.tran card, and the wake bench at tt takes 3.8 minutes.
+
+2.3 Floating lines at the operating point
+-----------------------------------------
+
+The first glitch split run started at code 511 from an operating point, in
+which the row lines that no column reaches float at whatever the solver
+leaves on them. Its 511 to 512 glitch read 109 LSB ns, against 93 LSB ns
+once the run first steps through 255, 256 and 255 as the glitch bench does,
+which leaves each line at the tap it last held.
+
+2.4 Bus check after gmin stepping
+---------------------------------
+
+With the default reltol of 1e-3, an operating point of the linearity bench
+left BUSO 0.29 mV from its tap after gmin stepping, and the bench's tap
+check failed it. The linearity deck uses reltol=1e-5 and vntol=1e-8, which
+in a tt trial also cut gmin stepping from 10 points to 3.
+
 3. Amplifier and bias
 =====================
 
@@ -68,8 +94,8 @@ At ff_hot and 0.25 V input, the pfet_01v8_lvt pairs need their drains below
 about 0.33 V to stay saturated, while a plain NMOS mirror holds its gate at
 0.42 V or more even with nfet_01v8_lvt at 128 um. The pairs therefore feed
 two low fold nodes (about 0.2 V) held by NMOS cascodes biased from VBN, with
-two 65 uA PMOS sources into the folds. This also lifts the loop gain at
-1 kHz above 87 dB at every corner (loop bench).
+a PMOS source into each fold. This also lifts the loop gain at 1 kHz above
+83 dB at every corner (loop bench).
 
 3.2 Clamping VBP in power-down slowed the wake-up
 -------------------------------------------------
@@ -92,6 +118,36 @@ bench uses Gear integration.
 The 32 select inverters at L = 0.15 um leaked 59 nA at ff_hot in power-down.
 They now use L = 0.5 um.
 
+3.5 Half the tail current in the folds made falling steps slow
+--------------------------------------------------------------
+
+In the first amplifier each fold source carried 65 uA of the 128 uA tail
+current, so stage1 charged at 65 uA into 3.4 pF and OUT fell at 19 V/us at
+tt and 12 V/us at ss_cold. A full-scale fall settled to 1 LSB in 54 ns at
+tt and 73 ns at ss_cold (scratch step runs of the amplifier and bias with
+1 kohm bus sources). Each fold source now carries the whole tail current,
+the Miller capacitor is one 1.7 pF MIM and the second stage runs at about
+290 uA. The glitch bench's full-scale steps settle in 20 and 22 ns at tt
+(rising, falling) and 26 and 28 ns at ss_cold, on the schematic string.
+
+3.6 Slewing fold nodes kicked the cascode bias
+----------------------------------------------
+
+After the first change a full-scale fall at ss_cold reached 1 mV in 14 ns
+and then drifted back to 2.9 mV, decaying over about 10 ns. The fold nodes,
+which swing by about 0.26 V while the pairs slew, kicked VBN by 120 mV
+through the cascode gates, and VBN recovered through the replica's 21 kohm.
+The replica now runs four units into 5.3 kohm (scratch step runs).
+
+3.7 The smaller Miller capacitor cost phase margin at ff_hot
+------------------------------------------------------------
+
+With one 1.7 pF Miller capacitor the loop bench read 49.4 degrees at ff_hot
+against the 55 degree row. The second stage's 240 um x 0.7 um driver put
+about 2.2 pF of gate on stage1 and held the second pole near 80 MHz. The
+driver is now 240 um x 0.5 um, and the nulling resistor about 950 ohm sets a
+left-half-plane zero, which gives 62 to 74 degrees over the corners.
+
 4. String and switch banks
 ==========================
 
@@ -112,7 +168,8 @@ At 80 um the switch-resistance change from its tt profile times the bus
 capacitance fell to 0.082 ns at ss_cold, still above the 0.05 ns budget,
 and the extra junction load cost SFDR. Junction capacitance sets a floor of
 about 50 ps at any width for nfet_01v8_lvt with its body at VSS. The 20 um
-switches are kept, and the budget stays an open item.
+switches were kept, and the budget stays an open item. The column switches
+later became 5 um for the carry glitch (note 4.5).
 
 4.3 Minimum-length PMOS drivers leaked 10 uA in power-down
 ----------------------------------------------------------
@@ -130,11 +187,37 @@ asleep at ff_hot, and the sleep bench reads 0.013 uA for the analog macro.
 4.4 Unit resistance above 65 ohm at the slow corners
 ----------------------------------------------------
 
-Five 5.73 x 4.00 um segments give R_u = 59.9 ohm at tt, but 66.3 ohm at
+Five 5.73 x 4.00 um segments gave R_u = 59.9 ohm at tt, but 66.3 ohm at
 ss_cold and 69.7 ohm at ss_hot (string_unit block run, schematic), above
-the 65 ohm that bounds the mutual string resistance. The sine bench still meets its row at both corners, so
-the unit is kept, and the limit stays an open item. Six segments would
-meet it at every corner for about 20 % more reference current.
+the 65 ohm that bounds the mutual string resistance. A unit is now six
+segments, which read 49.9, 55.3, 58.1 and 44.0 ohm at tt, ss_cold, ss_hot
+and ff_hot (string_unit, schematic) for 157 uA of reference current at tt.
+
+4.5 The carry glitch came through the shared string
+---------------------------------------------------
+
+The 511 to 512 carry moved OUT by up to 26 LSB for a 1 LSB step, 81 LSB ns
+of glitch area at tt in the glitch bench. The glitch_split run steps a core
+with the drawn string and a core whose taps are ideal sources behind their
+own compensation resistors through the same carry. At tt the second core
+read 3.1 LSB ns and the first 93 LSB ns, and both buses sagged together by
+about 12 mV for 5 ns. The charge that recharges the row lines at a column
+change and the bus that moves by two taps is drawn through the one string,
+so the sag reaches the bus that holds its tap. The row lines' load is mostly
+the junctions of their eight column switches. Row switches of 10 um made it
+slightly worse (98 LSB ns), column switches of 10 um gave 42 LSB ns and of
+5 um 17 LSB ns, and the sine bench at ss_cold rose from 65.8 to 67.5 and
+68.4 dBc with them (extracted string, sizing of the first landing). The
+column switches are now 5 um, and the glitch bench reads 15.8 LSB ns at tt,
+still above the 12.5 LSB ns budget.
+
+4.6 Dummy rows fence the li1 of a planted link
+----------------------------------------------
+
+The dummy rows above and below every unit row are shorted in li1 from ring
+to ring. The planted li1 turn link then shorted S8 to VSS and failed LVS
+instead of string_inl. The patch now runs its li1 link up the band and
+crosses the dummy row on met1, which the product does not change.
 
 5. Waveforms read
 =================
