@@ -12,8 +12,8 @@ linearity-check: all
 	signoff sim -j 2 --out build/signoff/linearity_check signoff/lieda.toml linearity_check \
 	    --corner tt --at vdd=1.62 --samples 2
 
-# INL and DNL of the worst tt sample of a run that left its folders in
-# LINEARITY_RUNS (a whole sign-off run by default).
+# INL and DNL of the worst sample over every corner of a run that left its
+# folders in LINEARITY_RUNS (a whole sign-off run by default).
 linearity-plot: venv
-	$(PYTHON) -m lieda.plots linearity $(wildcard $(LINEARITY_RUNS)/tt_*) doc/linearity_tt.png \
-	    --title "Endpoint-fit INL and DNL at tt, 1.62 V, schematic (linearity bench)"
+	$(PYTHON) -m lieda.plots linearity $(wildcard $(LINEARITY_RUNS)/*_*) doc/linearity_worst.png \
+	    --title "Endpoint-fit INL and DNL, 1.62 V, extracted string (linearity bench)"
