@@ -43,9 +43,15 @@ clean:
 # ==== Design reports =========================================================
 .PHONY: delay-report plots
 
+# The sizing model takes the drawn string's wire capacitance once it is extracted.
+DELAY_EXTRACTED := $(if $(wildcard build/extracted/lieda_string.spice),--extracted build/extracted/lieda_string.spice)
+
+# The model's figures first, then a transient of lieda_core over the test
+# sine with sized and with equal resistors, two ngspice runs at a time.
 delay-report: all
-	$(PYTHON) -m lieda.compensation --corner tt
-	$(PYTHON) -m lieda.compensation --corner ss_cold
+	$(PYTHON) -m lieda.compensation --corner tt $(DELAY_EXTRACTED)
+	$(PYTHON) -m lieda.compensation --corner ss_cold $(DELAY_EXTRACTED)
+	$(PYTHON) -m lieda.coresine --corner tt --corner ss_cold
 
 plots: all
 	$(PYTHON) -m lieda.plots build/signoff/lieda/spec/sine/tt doc/sine_tt.png \
@@ -61,3 +67,4 @@ uncompensated-sine: all
 	    build/uncompensated/spice/lieda_string.spice
 	$(MAKE) -C build/uncompensated all
 	cd build/uncompensated && signoff sim signoff/lieda.toml sine --corner tt
+	cd build/uncompensated && signoff sim signoff/lieda.toml sine --corner ss_cold

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_compensation.py : tests of the compensation sizing network code
+# test_compensation.py : RC network, sine steps and sizing gradient
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -7,63 +7,68 @@ import pytest
 from scipy.linalg import expm, lu_factor
 
 from lieda import compensation as comp
-from lieda.string_netlist import NetlistError
+from lieda import rcnetwork as rc
+from lieda.blockruns import AmpLoad, BlockRunError, ResistorModel, Tapsel, SWEEP_MV
+from lieda.string_netlist import (BEGIN_MARK, COMP_WIDTH_UM, END_MARK, TAP_COUNT,
+                                  read_string_netlist, string_node)
 
-UNIT_OHM = 100.0
+COMP_OHM_PER_UM = 100.0
 SWITCH_COLUMN_OHM = 10.0
 SWITCH_ROW_OHM = 20.0
 BUS_F = 1e-12
+AMP_F = 0.2e-12
 
 
 # ==== Helpers ===============================================================
 
 def string_file(path, comp_length=3.0):
-    ports = " ".join(f"TAP{k}" for k in range(comp.TAP_COUNT))
+    ports = " ".join(f"TAP{k}" for k in range(TAP_COUNT))
     lines = [f".subckt lieda_string REFP REFN VSS {ports}"]
     for unit in range(64):
-        lines.append(f"XU{unit} {comp.string_node(unit)} {comp.string_node(unit + 1)} VSS "
+        lines.append(f"XU{unit} {string_node(unit)} {string_node(unit + 1)} VSS "
                      "sky130_fd_pr__res_high_po w=1 l=1")
-    lines.append(comp.BEGIN_MARK)
-    for tap in range(comp.TAP_COUNT):
-        lines.append(f"XRC{tap} {comp.string_node(tap)} TAP{tap} VSS "
-                     f"sky130_fd_pr__res_high_po w={comp.COMP_WIDTH_UM} l={comp_length}")
-    lines += [comp.END_MARK, ".ends lieda_string"]
+    lines.append(BEGIN_MARK)
+    for tap in range(TAP_COUNT):
+        lines.append(f"XRC{tap} {string_node(tap)} TAP{tap} VSS "
+                     f"sky130_fd_pr__res_high_po w={COMP_WIDTH_UM} l={comp_length}")
+    lines += [END_MARK, ".ends lieda_string"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def toy_network(tmp_path):
-    """64 units of 100 ohm, 100 ohm/um compensation, flat switches, no string capacitance."""
-    netlist = comp.read_string_netlist(string_file(tmp_path / "string.spice"))
-    resistors = comp.ResistorModel({1.0: ((0.0, UNIT_OHM), (0.0, 0.0)),
-                                    round(comp.COMP_WIDTH_UM, 4): ((0.0, 100.0), (0.0, 0.0))})
-    volts = np.array(comp.SWEEP_MV) * 1e-3
+def toy_network(tmp_path, unit_ohm=100.0, amp=None, comp_c=0.0):
+    """64 equal units, 100 ohm/um compensation, flat switches, the bus as the only load."""
+    netlist = read_string_netlist(string_file(tmp_path / "string.spice"))
+    resistors = ResistorModel({1.0: ((0.0, unit_ohm), (0.0, 0.0)),
+                               round(COMP_WIDTH_UM, 4): ((0.0, COMP_OHM_PER_UM), (0.0, comp_c))})
+    return rc.Network(netlist, resistors, flat_tapsel(), amp or AmpLoad.fixed(AMP_F))
+
+
+def flat_tapsel():
+    volts = np.array(SWEEP_MV) * 1e-3
     flat = np.ones_like(volts)
     curves = {"rcol_even": SWITCH_COLUMN_OHM * flat, "rcol_odd": SWITCH_COLUMN_OHM * flat,
               "rtop_tap": SWITCH_COLUMN_OHM * flat}
     for name in ("ron_even", "ron_odd", "ron_top"):
         curves[name] = (SWITCH_COLUMN_OHM + SWITCH_ROW_OHM) * flat
-    tapsel = comp.Tapsel(volts, curves, BUS_F, 0.0, 0.0, 0.0, 0.0)
-    return comp.Network(netlist, resistors, tapsel)
+    return Tapsel(volts, curves, BUS_F, 0.0, 0.0, 0.0, 0.0)
 
 
-def transfer_ohm(a, b):
-    """Transfer resistance of string taps a <= b between two 10 ohm sources."""
-    total = 2 * comp.REF_SOURCE_OHM + 64 * UNIT_OHM
-    return (comp.REF_SOURCE_OHM + a * UNIT_OHM) * (comp.REF_SOURCE_OHM + (64 - b) * UNIT_OHM) / total
+def path_ohm(length):
+    return COMP_OHM_PER_UM * length + SWITCH_COLUMN_OHM + SWITCH_ROW_OHM
 
 
 # ==== Known answers =========================================================
 
 def test_single_rc_delay_is_rc():
     r, c, v = 1e3, 2e-12, 0.4
-    final, area = comp.settle_linear(lu_factor(np.array([[1 / r]])), np.array([[c]]),
-                                     np.array([v / r]), np.array([0.0]))
+    final, area = rc.settle_linear(lu_factor(np.array([[1 / r]])), np.array([[c]]),
+                                   np.array([v / r]), np.array([0.0]))
     assert final[0] == pytest.approx(v)
     assert area[0] / v == pytest.approx(r * c, rel=1e-12)
 
-    _, falling = comp.settle_linear(lu_factor(np.array([[1 / r]])), np.array([[c]]),
-                                    np.array([0.0]), np.array([v]))
+    _, falling = rc.settle_linear(lu_factor(np.array([[1 / r]])), np.array([[c]]),
+                                  np.array([0.0]), np.array([v]))
     assert falling[0] == pytest.approx(-r * c * v, rel=1e-12)
 
 
@@ -71,9 +76,8 @@ def test_ladder_matches_elmore_and_time_domain():
     r1, r2, c1, c2 = 1e3, 2e3, 1e-12, 3e-12
     g = np.array([[1 / r1 + 1 / r2, -1 / r2], [-1 / r2, 1 / r2]])
     c = np.diag([c1, c2])
-    _, area = comp.settle_linear(lu_factor(g), c, np.array([1 / r1, 0.0]), np.zeros(2))
+    _, area = rc.settle_linear(lu_factor(g), c, np.array([1 / r1, 0.0]), np.zeros(2))
     assert area[1] == pytest.approx(r1 * (c1 + c2) + r2 * c2, rel=1e-12)
-    assert area[1] == pytest.approx(10e-9, rel=1e-12)
 
     step = 1e-11
     decay = expm(-np.linalg.solve(c, g) * step)
@@ -85,17 +89,6 @@ def test_ladder_matches_elmore_and_time_domain():
     assert integral == pytest.approx(area[1], rel=1e-3)
 
 
-def test_common_step_delay_counts_both_buses(tmp_path):
-    network = toy_network(tmp_path)
-    bus = BUS_F + comp.AMP_INPUT_F
-    comp_ohm = 300.0
-    for tap, other in ((20, 21), (41, 42), (64, 63)):
-        low, high = sorted((tap, other))
-        own = transfer_ohm(tap, tap) + comp_ohm + SWITCH_COLUMN_OHM + SWITCH_ROW_OHM
-        expected = (own + transfer_ohm(low, high)) * bus
-        assert network.step_delay(tap, network.lengths) == pytest.approx(expected, rel=1e-9)
-
-
 def test_taps_on_buses_follow_decode(tmp_path):
     network = toy_network(tmp_path)
     for k in range(64):
@@ -105,39 +98,105 @@ def test_taps_on_buses_follow_decode(tmp_path):
     assert network.taps_on_buses(63) == {"tapsel.BUSE": 64, "tapsel.BUSO": 63}
 
 
-def test_sine_codes():
-    codes = comp.sine_codes()
-    assert len(codes) == 128
-    assert codes[0] == 512 and codes.max() <= 1023 and codes.min() >= 0
-    assert codes[1] == round(511.5 + 511.5 * np.sin(2 * np.pi * 7 / 128))
+def test_pairs_follow_sel_rule():
+    assert rc.pairs_on_buso(10, 3) == 3
+    assert rc.pairs_on_buso(11, 3) == 13
+    assert rc.pairs_on_buso(63, 0) == 16
+
+
+def test_sine_step_delay_is_path_rc(tmp_path, monkeypatch):
+    # A near-ideal string and stiff references leave each bus one RC: its path and its own load.
+    monkeypatch.setattr(rc, "REF_SOURCE_OHM", 1e-9)
+    network = toy_network(tmp_path, unit_ohm=1e-6)
+    steps = comp.sine_steps(network)
+    assert len(steps) == 120
+    expected = path_ohm(3.0) * (BUS_F + AMP_F)
+    for step in steps:
+        for delay in step.bus_delays():
+            assert delay is None or delay == pytest.approx(expected, rel=1e-6)
+        # the pairs that change bus move the input at once, the buses after one RC
+        weights = comp.input_weights(step.code >> 4, step.code & 15)
+        assert step.input_area == pytest.approx(expected * weights @ step.bus_moves, rel=1e-6)
+    figures = comp.figures(steps)
+    assert figures.delay == pytest.approx(expected, rel=0.05)
+    assert figures.bus_spread < 1e-6 * expected
+
+
+def test_longer_resistor_slows_only_its_tap(tmp_path, monkeypatch):
+    monkeypatch.setattr(rc, "REF_SOURCE_OHM", 1e-9)
+    network = toy_network(tmp_path, unit_ohm=1e-6)
+    lengths = np.full(TAP_COUNT, 3.0)
+    lengths[20] = 9.0
+    seen = 0
+    for step in comp.sine_steps(network, lengths):
+        taps = network.taps_on_buses(step.code >> 4)
+        for bus, delay in zip(rc.BUSES, step.bus_delays()):
+            if delay is not None:
+                assert delay == pytest.approx(path_ohm(lengths[taps[bus]]) * (BUS_F + AMP_F), rel=1e-6)
+                seen += taps[bus] == 20
+    assert seen > 0
+
+
+def test_amplifier_load_follows_the_fine_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(rc, "REF_SOURCE_OHM", 1e-9)
+    load = np.linspace(0.0, 0.32e-12, 17)
+    network = toy_network(tmp_path, unit_ohm=1e-6, amp=AmpLoad(load[::-1].copy() + 1e-15, load + 1e-15))
+    for step in comp.sine_steps(network):
+        k, m = step.code >> 4, step.code & 15
+        on_buso = m if k % 2 == 0 else 16 - m
+        for delay, farads in zip(step.bus_delays(), (load[16 - on_buso], load[on_buso])):
+            if delay is not None:
+                assert delay == pytest.approx(path_ohm(3.0) * (BUS_F + farads + 1e-15), rel=1e-6)
+
+
+def test_area_gradient_matches_finite_difference(tmp_path):
+    network = toy_network(tmp_path, comp_c=2e-16)
+    lengths = np.linspace(2.0, 9.0, TAP_COUNT)
+    _, rows = comp.sine_steps(network, lengths, gradient=True)
+    for tap in (0, 17, 40, 64):
+        delta = np.zeros(TAP_COUNT)
+        delta[tap] = 1e-4
+        up = np.array([s.input_area for s in comp.sine_steps(network, lengths + delta)])
+        down = np.array([s.input_area for s in comp.sine_steps(network, lengths - delta)])
+        numeric = (up - down) / 2e-4
+        assert np.abs(rows[:, tap] - numeric).max() <= 1e-5 * np.abs(numeric).max()
+        assert np.abs(numeric).max() > 0
+
+
+def test_sizing_beats_equal_resistors(tmp_path):
+    # The string's own resistance peaks at mid-scale, so equal resistors leave a spread.
+    network = toy_network(tmp_path, unit_ohm=50.0)
+    equal = comp.figures(comp.sine_steps(network, np.full(TAP_COUNT, 5.0)))
+    network.use_lengths(comp.size_compensation(network, np.full(TAP_COUNT, 5.0)))
+    sized = comp.figures(comp.sine_steps(network))
+    assert sized.weighted_spread < 0.5 * equal.weighted_spread
+    assert network.lengths[32] < network.lengths[0]
 
 
 # ==== Garbled input =========================================================
 
-def test_missing_markers_raise(tmp_path):
+def test_amp_load_refuses_a_load_that_does_not_move():
+    figures = {}
+    for n in range(17):
+        figures.update({f"buse_{n}_ff": 20.0, f"buso_{n}_ff": 20.0, f"gain_{n}": 1.0})
+    with pytest.raises(BlockRunError, match="does not follow"):
+        AmpLoad.from_figures(figures)
+
+
+def test_amp_load_refuses_a_follower_that_does_not_follow():
+    figures = {}
+    for n in range(17):
+        figures.update({f"buse_{n}_ff": 40.0 - 2 * n, f"buso_{n}_ff": 8.0 + 2 * n, f"gain_{n}": 0.5})
+    with pytest.raises(BlockRunError, match="does not follow"):
+        AmpLoad.from_figures(figures)
+
+
+def test_network_needs_every_length(tmp_path):
     path = string_file(tmp_path / "string.spice")
-    path.write_text(path.read_text().replace(comp.END_MARK + "\n", ""))
-    with pytest.raises(NetlistError, match="markers"):
-        comp.read_string_netlist(path)
-
-
-def test_garbled_value_raises(tmp_path):
-    path = string_file(tmp_path / "string.spice")
-    path.write_text(path.read_text().replace("XU5 S5 S6 VSS sky130_fd_pr__res_high_po w=1 l=1",
-                                             "XU5 S5 S6 VSS sky130_fd_pr__res_high_po w=1 l=one"))
-    with pytest.raises(NetlistError, match="cannot read value"):
-        comp.read_string_netlist(path)
-
-
-def test_write_touches_only_generated_lines(tmp_path):
-    path = string_file(tmp_path / "string.spice")
-    before = path.read_text().splitlines()
-    lengths = np.linspace(2.0, 8.0, comp.TAP_COUNT)
-    comp.write_compensation(lengths, 100.0 * lengths, path)
-    after = path.read_text().splitlines()
-    begin = before.index(comp.BEGIN_MARK)
-    assert after[:begin] == before[:begin]
-    assert after[-1] == before[-1]
-    netlist = comp.read_string_netlist(path)
-    assert [netlist.compensation[t].length for t in range(comp.TAP_COUNT)] == \
-        pytest.approx(np.round(lengths, 2))
+    text = path.read_text()
+    path.write_text(text.replace(f"XRC7 S7 TAP7 VSS sky130_fd_pr__res_high_po w={COMP_WIDTH_UM} l=3.0\n", ""))
+    netlist = read_string_netlist(path)
+    resistors = ResistorModel({1.0: ((0.0, 1.0), (0.0, 0.0)),
+                               round(COMP_WIDTH_UM, 4): ((0.0, 1.0), (0.0, 0.0))})
+    with pytest.raises(rc.NetworkError, match="TAP7 is missing"):
+        rc.Network(netlist, resistors, flat_tapsel(), AmpLoad.fixed(AMP_F))
