@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.linalg import lu_solve
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize
 
 from . import kit
 from .blockruns import characterise
@@ -23,7 +23,10 @@ from .string_netlist import (COMP_WIDTH_UM, EXTRACTED_NETLIST, STRING_NETLIST, T
 ROOT = Path(__file__).resolve().parents[1]
 RUN_FOLDER = ROOT / "build" / "compensation"
 
-COMP_MIN_LENGTH_UM = 2.0
+# The kit's shortest res_high_po. The middle taps, where the string's own
+# resistance peaks, want less than any resistor at all.
+COMP_MIN_LENGTH_UM = 0.5
+SIZING_CORNERS = ("tt", "ss_cold")
 COMP_MAX_LENGTH_UM = 60.0
 LENGTH_GRID_UM = 0.01
 SIZING_ITERATIONS = 200
@@ -152,35 +155,124 @@ def figures(steps):
 
 # ==== Sizing ================================================================
 
-def size_compensation(network, start, low=None):
-    """Lengths that minimise the size-weighted delay deviations of the sine's steps.
+def size_compensation(networks, start, low=COMP_MIN_LENGTH_UM):
+    """Lengths that minimise the size-weighted delay deviations of the sine's steps at every corner given.
 
-    The residual of a step is its input area less the common delay times its
-    move, in ns over the largest move, so that least squares weighs each
-    step by its size. The common delay is the last unknown.
+    A least-squares fit comes first. A step's residual is its input area less
+    its corner's common delay times its move, in ns over the largest move,
+    so that each step counts by its size. The widest band of deviations over
+    the corners, the reported figure, is then narrowed from there.
     """
-    low = COMP_MIN_LENGTH_UM if low is None else low
-    steps = sine_steps(network, start)
-    areas, moves = input_arrays(steps)
-    scale = 1e9 / np.abs(moves).max()
+    start = np.clip(np.asarray(start, dtype=float), low, COMP_MAX_LENGTH_UM)
+    moves = [input_arrays(sine_steps(n, start))[1] for n in networks]
+    scales = [1e9 / np.abs(m).max() for m in moves]
+    count = len(networks)
 
     def residuals(x):
-        areas, _ = input_arrays(sine_steps(network, x[:-1]))
-        return (areas - x[-1] * moves) * scale
+        out = []
+        for i, network in enumerate(networks):
+            areas, _ = input_arrays(sine_steps(network, x[:TAP_COUNT]))
+            out.append((areas - x[TAP_COUNT + i] * moves[i]) * scales[i])
+        return np.concatenate(out)
 
     def jacobian(x):
-        _, rows = sine_steps(network, x[:-1], gradient=True)
-        return np.column_stack([rows, -moves]) * scale
+        blocks = []
+        for i, network in enumerate(networks):
+            _, rows = sine_steps(network, x[:TAP_COUNT], gradient=True)
+            delay = np.zeros((len(moves[i]), count))
+            delay[:, i] = -moves[i]
+            blocks.append(np.column_stack([rows, delay]) * scales[i])
+        return np.vstack(blocks)
 
-    x0 = np.append(np.clip(start, low, COMP_MAX_LENGTH_UM), common_delay(areas, moves))
-    bounds = (np.append(np.full(TAP_COUNT, low), -np.inf),
-              np.append(np.full(TAP_COUNT, COMP_MAX_LENGTH_UM), np.inf))
-    result = least_squares(residuals, x0, jac=jacobian, bounds=bounds,
-                           x_scale=np.append(np.full(TAP_COUNT, 1.0), 1e-10),
+    delays = [common_delay(*input_arrays(sine_steps(n, start))) for n in networks]
+    bounds = (np.append(np.full(TAP_COUNT, low), np.full(count, -np.inf)),
+              np.append(np.full(TAP_COUNT, COMP_MAX_LENGTH_UM), np.full(count, np.inf)))
+    result = least_squares(residuals, np.append(start, delays), jac=jacobian, bounds=bounds,
+                           x_scale=np.append(np.full(TAP_COUNT, 1.0), np.full(count, 1e-10)),
                            max_nfev=SIZING_ITERATIONS, ftol=1e-10, xtol=1e-10)
     if result.status <= 0:
         raise CompensationError(f"the sizing did not converge: {result.message}")
-    return np.round(result.x[:-1] / LENGTH_GRID_UM) * LENGTH_GRID_UM
+    lengths = narrow_spread(networks, result.x[:TAP_COUNT], low)
+    return np.round(lengths / LENGTH_GRID_UM) * LENGTH_GRID_UM
+
+
+def deviations(network, lengths, gradient=False):
+    """Size-weighted deviations in ns, as figures() takes them, and their gradient."""
+    found = sine_steps(network, lengths, gradient=gradient)
+    steps, rows = found if gradient else (found, None)
+    areas, moves = input_arrays(steps)
+    sign = np.sign(moves) / np.abs(moves).max() * 1e9
+    values = (areas - common_delay(areas, moves) * moves) * sign
+    if not gradient:
+        return values
+    delay_rows = moves @ rows / (moves @ moves)
+    return values, (rows - np.outer(moves, delay_rows)) * sign[:, None]
+
+
+def widest_band(networks, lengths):
+    return max(np.ptp(deviations(n, lengths)) for n in networks)
+
+
+def narrow_spread(networks, start, low):
+    """Minimise the widest band of deviations over the corners, from start.
+
+    The unknowns are the lengths, an upper and a lower edge of each corner's
+    band, and the widest band, which is the objective.
+    """
+    count = len(networks)
+    size = TAP_COUNT + 2 * count + 1
+    memo = {}
+
+    def evaluated(x):
+        key = x[:TAP_COUNT].tobytes()
+        if key not in memo:
+            memo.clear()
+            memo[key] = [deviations(n, x[:TAP_COUNT], True) for n in networks]
+        return memo[key]
+
+    def objective(x):
+        return x[-1]
+
+    def objective_gradient(x):
+        out = np.zeros(size)
+        out[-1] = 1.0
+        return out
+
+    def inside(x):
+        out = []
+        for i, (values, _) in enumerate(evaluated(x)):
+            upper, lower = x[TAP_COUNT + 2 * i], x[TAP_COUNT + 2 * i + 1]
+            out += [upper - values, values - lower, [x[-1] - upper + lower]]
+        return np.concatenate(out)
+
+    def inside_gradient(x):
+        out = []
+        for i, (_, rows) in enumerate(evaluated(x)):
+            steps = rows.shape[0]
+            upper = np.zeros((steps, size))
+            upper[:, :TAP_COUNT] = -rows
+            upper[:, TAP_COUNT + 2 * i] = 1.0
+            lower = np.zeros((steps, size))
+            lower[:, :TAP_COUNT] = rows
+            lower[:, TAP_COUNT + 2 * i + 1] = -1.0
+            band = np.zeros((1, size))
+            band[0, -1], band[0, TAP_COUNT + 2 * i], band[0, TAP_COUNT + 2 * i + 1] = 1.0, -1.0, 1.0
+            out += [upper, lower, band]
+        return np.vstack(out)
+
+    start = np.asarray(start, dtype=float)
+    edges = []
+    for network in networks:
+        values = deviations(network, start)
+        edges += [values.max(), values.min()]
+    before = widest_band(networks, start)
+    x0 = np.concatenate([start, edges, [before]])
+    bounds = [(low, COMP_MAX_LENGTH_UM)] * TAP_COUNT + [(None, None)] * (2 * count + 1)
+    result = minimize(objective, x0, jac=objective_gradient, method="SLSQP", bounds=bounds,
+                      constraints=[{"type": "ineq", "fun": inside, "jac": inside_gradient}],
+                      options={"maxiter": SIZING_ITERATIONS, "ftol": 1e-7})
+    lengths = np.clip(result.x[:TAP_COUNT], low, COMP_MAX_LENGTH_UM)
+    return lengths if widest_band(networks, lengths) < before else start
 
 
 def switch_change(tapsel, reference, network):
@@ -253,12 +345,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lieda.compensation")
     parser.add_argument("--corner", required=True, choices=sorted(kit.CORNERS))
     parser.add_argument("--write", action="store_true",
-                        help="size at this corner and rewrite the generated lines (tt only)")
+                        help="size over tt and ss_cold together and rewrite the generated lines")
     parser.add_argument("--extracted", nargs="?", const=str(EXTRACTED_NETLIST), default=None,
                         help="take the string and its wire capacitance from an extraction")
     args = parser.parse_args(argv)
-    if args.write and args.corner != "tt":
-        parser.error("--write sizes at tt only")
 
     try:
         schematic = read_string_netlist()
@@ -271,9 +361,13 @@ def main(argv=None):
         network, tapsel, tapsel_tt = load_network(args.corner, args.extracted, start)
         source = "extracted string" if args.extracted else "schematic string"
         if args.write:
-            network.use_lengths(size_compensation(network, network.lengths))
-            write_compensation(network.lengths, network.compensation_ohms())
-            print(f"wrote {TAP_COUNT} compensation resistors to {STRING_NETLIST.relative_to(ROOT)}")
+            networks = [network if name == args.corner else load_network(name, args.extracted, start)[0]
+                        for name in SIZING_CORNERS]
+            lengths = size_compensation(networks, network.lengths)
+            network.use_lengths(lengths)
+            write_compensation(lengths, networks[0].compensation_ohms(lengths))
+            print(f"wrote {TAP_COUNT} compensation resistors to {STRING_NETLIST.relative_to(ROOT)}, "
+                  f"sized over {' and '.join(SIZING_CORNERS)}")
         steps = sine_steps(network)
         equal_steps = sine_steps(network, np.full(TAP_COUNT, network.lengths.mean()))
         switch_ns = switch_change(tapsel, tapsel_tt, network) if tapsel_tt else None

@@ -163,11 +163,12 @@ def test_area_gradient_matches_finite_difference(tmp_path):
         assert np.abs(numeric).max() > 0
 
 
-def test_sizing_beats_equal_resistors(tmp_path):
+def test_sizing_beats_equal_resistors(tmp_path, monkeypatch):
     # The string's own resistance peaks at mid-scale, so equal resistors leave a spread.
+    monkeypatch.setattr(comp, "SIZING_ITERATIONS", 20)
     network = toy_network(tmp_path, unit_ohm=50.0)
     equal = comp.figures(comp.sine_steps(network, np.full(TAP_COUNT, 5.0)))
-    network.use_lengths(comp.size_compensation(network, np.full(TAP_COUNT, 5.0)))
+    network.use_lengths(comp.size_compensation([network], np.full(TAP_COUNT, 5.0)))
     sized = comp.figures(comp.sine_steps(network))
     assert sized.weighted_spread < 0.5 * equal.weighted_spread
     assert network.lengths[32] < network.lengths[0]
