@@ -14,7 +14,7 @@ from scipy.optimize import least_squares, minimize
 from . import kit
 from .blockruns import characterise
 from .ngspice import SimulationError
-from .rcnetwork import BUSES, PAIRS, Network, pairs_on_buso
+from .rcnetwork import PAIRS, Network, pairs_on_buso
 from .spectrum import test_codes
 from .stepdelay import common_delay, weighted_deviations
 from .string_netlist import (COMP_WIDTH_UM, EXTRACTED_NETLIST, STRING_NETLIST, TAP_COUNT,

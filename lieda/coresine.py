@@ -29,7 +29,6 @@ EDGE = 150e-12
 FIRST_EDGE = 100e-9
 LEAD_IN = 20             # codes ahead of the record, so that every row line holds a tap
 STEP_MAX = 0.5e-9
-LSB_V = 0.5 / 1024
 MOVE_THRESHOLD_V = 3.9e-3
 WAVES = ("v(xcore.buse)", "v(xcore.buso)", "v(out)")
 
@@ -104,7 +103,7 @@ def equal_spice_folder(folder):
     if len(lengths) != 65:
         raise CoreSineError(f"{STRING_NETLIST.name} holds {len(lengths)} compensation resistors, not 65")
     mean = round(float(lengths.mean()), 2)
-    write_compensation(np.full(65, mean), [0.0] * 65, target / "lieda_string.spice")
+    write_compensation(np.full(65, mean), None, target / "lieda_string.spice")
     return target, mean
 
 
