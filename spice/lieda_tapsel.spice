@@ -131,83 +131,83 @@ XTOPP2    gtop     btop      VDD      VDD  sky130_fd_pr__pfet_01v8     w=8 l=0.2
 * ==== Column bank ==========================================================
 * Tap k joins its row's line of the same parity when its column is on.
 * Every column change recharges the row lines through the shared string,
-* and their junction load sets the carry glitch, so the switches are 5 um:
-* the 511 to 512 glitch area falls from 93 to 17 LSB ns against 20 um
+* and their junction load sets the carry glitch, so the switches are 3.5 um:
+* the 511 to 512 glitch area falls from 93 LSB ns at 20 um to 9.5 LSB ns
 * (glitch_split at tt). The switches have no pfet halves. At the top tap a pfet_01v8_lvt conducts
 * at tt but hardly at ss_cold, so it would widen the change of resistance
 * from the tt profile that the compensation cannot follow.
 * row 0
-XC0       TAP0     gcol0     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC1       TAP1     gcol1     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC2       TAP2     gcol2     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC3       TAP3     gcol3     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC4       TAP4     gcol4     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC5       TAP5     gcol5     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC6       TAP6     gcol6     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC7       TAP7     gcol7     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC0       TAP0     gcol0     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC1       TAP1     gcol1     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC2       TAP2     gcol2     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC3       TAP3     gcol3     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC4       TAP4     gcol4     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC5       TAP5     gcol5     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC6       TAP6     gcol6     line_e0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC7       TAP7     gcol7     line_o0  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 * row 1
-XC8       TAP8     gcol7     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC9       TAP9     gcol6     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC10      TAP10    gcol5     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC11      TAP11    gcol4     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC12      TAP12    gcol3     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC13      TAP13    gcol2     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC14      TAP14    gcol1     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC15      TAP15    gcol0     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC8       TAP8     gcol7     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC9       TAP9     gcol6     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC10      TAP10    gcol5     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC11      TAP11    gcol4     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC12      TAP12    gcol3     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC13      TAP13    gcol2     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC14      TAP14    gcol1     line_e1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC15      TAP15    gcol0     line_o1  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 * row 2
-XC16      TAP16    gcol0     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC17      TAP17    gcol1     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC18      TAP18    gcol2     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC19      TAP19    gcol3     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC20      TAP20    gcol4     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC21      TAP21    gcol5     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC22      TAP22    gcol6     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC23      TAP23    gcol7     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC16      TAP16    gcol0     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC17      TAP17    gcol1     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC18      TAP18    gcol2     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC19      TAP19    gcol3     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC20      TAP20    gcol4     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC21      TAP21    gcol5     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC22      TAP22    gcol6     line_e2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC23      TAP23    gcol7     line_o2  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 * row 3
-XC24      TAP24    gcol7     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC25      TAP25    gcol6     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC26      TAP26    gcol5     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC27      TAP27    gcol4     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC28      TAP28    gcol3     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC29      TAP29    gcol2     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC30      TAP30    gcol1     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC31      TAP31    gcol0     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC24      TAP24    gcol7     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC25      TAP25    gcol6     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC26      TAP26    gcol5     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC27      TAP27    gcol4     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC28      TAP28    gcol3     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC29      TAP29    gcol2     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC30      TAP30    gcol1     line_e3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC31      TAP31    gcol0     line_o3  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 * row 4
-XC32      TAP32    gcol0     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC33      TAP33    gcol1     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC34      TAP34    gcol2     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC35      TAP35    gcol3     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC36      TAP36    gcol4     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC37      TAP37    gcol5     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC38      TAP38    gcol6     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC39      TAP39    gcol7     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC32      TAP32    gcol0     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC33      TAP33    gcol1     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC34      TAP34    gcol2     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC35      TAP35    gcol3     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC36      TAP36    gcol4     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC37      TAP37    gcol5     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC38      TAP38    gcol6     line_e4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC39      TAP39    gcol7     line_o4  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 * row 5
-XC40      TAP40    gcol7     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC41      TAP41    gcol6     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC42      TAP42    gcol5     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC43      TAP43    gcol4     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC44      TAP44    gcol3     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC45      TAP45    gcol2     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC46      TAP46    gcol1     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC47      TAP47    gcol0     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC40      TAP40    gcol7     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC41      TAP41    gcol6     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC42      TAP42    gcol5     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC43      TAP43    gcol4     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC44      TAP44    gcol3     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC45      TAP45    gcol2     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC46      TAP46    gcol1     line_e5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC47      TAP47    gcol0     line_o5  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 * row 6
-XC48      TAP48    gcol0     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC49      TAP49    gcol1     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC50      TAP50    gcol2     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC51      TAP51    gcol3     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC52      TAP52    gcol4     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC53      TAP53    gcol5     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC54      TAP54    gcol6     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC55      TAP55    gcol7     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC48      TAP48    gcol0     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC49      TAP49    gcol1     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC50      TAP50    gcol2     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC51      TAP51    gcol3     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC52      TAP52    gcol4     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC53      TAP53    gcol5     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC54      TAP54    gcol6     line_e6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC55      TAP55    gcol7     line_o6  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 * row 7
-XC56      TAP56    gcol7     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC57      TAP57    gcol6     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC58      TAP58    gcol5     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC59      TAP59    gcol4     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC60      TAP60    gcol3     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC61      TAP61    gcol2     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC62      TAP62    gcol1     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
-XC63      TAP63    gcol0     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 5 um: line charge sets the carry glitch
+XC56      TAP56    gcol7     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC57      TAP57    gcol6     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC58      TAP58    gcol5     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC59      TAP59    gcol4     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC60      TAP60    gcol3     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC61      TAP61    gcol2     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC62      TAP62    gcol1     line_e7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
+XC63      TAP63    gcol0     line_o7  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=1   as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 3.5 um: line charge sets the carry glitch
 
 * ==== Row bank =============================================================
 XRE0      line_e0  grow_e0   BUSE     VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4     as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 20 um: R at ss_cold vs bus load
