@@ -52,15 +52,25 @@ clean:
 # ==== Design reports =========================================================
 .PHONY: delay-report plots
 
-# The sizing model takes the drawn string's wire capacitance once it is extracted.
-DELAY_EXTRACTED := $(if $(wildcard build/extracted/lieda_string.spice),--extracted build/extracted/lieda_string.spice)
+# The sizing model takes the drawn string with the wire capacitance that the
+# macro benches simulate. Its figures come first, then a transient of
+# lieda_core over the test sine with sized and with equal resistors, two
+# ngspice runs at a time.
+EXTRACTED_STRING := build/extracted/lieda_string.spice
 
-# The model's figures first, then a transient of lieda_core over the test
-# sine with sized and with equal resistors, two ngspice runs at a time.
-delay-report: all
-	$(PYTHON) -m lieda.compensation --corner tt $(DELAY_EXTRACTED)
-	$(PYTHON) -m lieda.compensation --corner ss_cold $(DELAY_EXTRACTED)
+$(EXTRACTED_STRING): $(LAYOUT_GDS) spice/lieda_string.spice
+	signoff extract signoff/lieda.toml lieda_string
+
+delay-report: all $(EXTRACTED_STRING)
+	$(PYTHON) -m lieda.compensation --corner tt --extracted $(EXTRACTED_STRING)
+	$(PYTHON) -m lieda.compensation --corner ss_cold --extracted $(EXTRACTED_STRING)
 	$(PYTHON) -m lieda.coresine --corner tt --corner ss_cold
+
+# Sizing from the extraction moves the lengths, and the array is drawn and
+# extracted again until no length moves by more than the script's grid.
+.PHONY: compensation
+compensation: all $(EXTRACTED_STRING)
+	$(PYTHON) -m lieda.compensation --corner tt --write --extracted $(EXTRACTED_STRING)
 
 plots: all linearity-plot
 	$(PYTHON) -m lieda.plots sine build/signoff/lieda/spec/sine/tt doc/sine_tt.png \

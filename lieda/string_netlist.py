@@ -203,6 +203,15 @@ def read_extracted(path, schematic):
     net = StringNetlist(lines, -1, -1, [], compensation=dict(schematic.compensation))
     inside = False
     found = {}
+
+    # Magic writes net names in lower case, and SPICE ignores case
+    known = {node.lower(): node for r in schematic.resistors + list(schematic.compensation.values())
+             for node in (r.a, r.b)}
+    known.update({port.lower(): port for port in schematic.ports})
+
+    def named(node):
+        return known.get(node.lower(), node)
+
     for index, text in _statements(lines):
         tokens = text.split()
         keyword = tokens[0].lower()
@@ -220,6 +229,7 @@ def read_extracted(path, schematic):
             raise NetlistError(f"{where}: statement outside lieda_string")
         elif keyword.startswith("x"):
             res = _extracted_resistor(tokens, where)
+            res.a, res.b = named(res.a), named(res.b)
             pair = {res.a, res.b}
             tap = next((t for t in range(TAP_COUNT) if pair == {string_node(t), f"TAP{t}"}), None)
             if tap is None:
@@ -229,10 +239,12 @@ def read_extracted(path, schematic):
         elif keyword.startswith("c"):
             if len(tokens) != 4:
                 raise NetlistError(f"{where}: capacitor needs two nodes and a value")
-            net.capacitors.append(Capacitor(tokens[0], tokens[1], tokens[2], parse_value(tokens[3])))
+            net.capacitors.append(Capacitor(tokens[0], named(tokens[1]), named(tokens[2]),
+                                            parse_value(tokens[3])))
         else:
             raise NetlistError(f"{where}: unexpected element '{tokens[0]}'")
 
+    net.ports = [named(port) for port in net.ports]
     if net.ports != schematic.ports:
         raise NetlistError(f"{path}: lieda_string ports differ from the schematic's")
     missing = [t for t in range(TAP_COUNT) if t not in found]
