@@ -38,12 +38,15 @@ all: venv stimulus ctrl
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The drawn string has its own configuration. Both runs go ahead even when
-# the first fails, so that one log shows both verdicts.
+# The drawn string has its own configuration. It runs beside the macro's on
+# two cores, because its DRC, LVS and extraction run one after another, and
+# its log follows the macro's so that one log shows both verdicts.
 signoff: all
 	status=0; \
-	signoff run signoff/lieda_string.toml || status=1; \
-	signoff run signoff/lieda.toml || status=1; \
+	signoff run -j 2 signoff/lieda_string.toml > build/signoff_string.log 2>&1 & string=$$!; \
+	signoff run -j 6 signoff/lieda.toml || status=1; \
+	wait $$string || status=1; \
+	cat build/signoff_string.log; \
 	exit $$status
 
 clean:

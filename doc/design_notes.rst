@@ -219,6 +219,27 @@ to ring. The planted li1 turn link then shorted S8 to VSS and failed LVS
 instead of string_inl. The patch now runs its li1 link up the band and
 crosses the dummy row on met1, which the product does not change.
 
+4.7 The shortest compensation resistor broke Magic's DRC
+--------------------------------------------------------
+
+Sized from the extracted string with the kit's shortest length of 0.5 um
+as the floor, 41 of the 65 compensation resistors sat on the floor, and
+Magic reported 41 'xhrpoly resistor width < 0.35um' errors. The heads' li1
+reaches 0.08 um into each end of the body, which leaves 0.34 um between
+them. The sizing floor is now 0.6 um.
+
+4.8 Sized resistors against equal ones on transistors
+-----------------------------------------------------
+
+By the sizing model's own figure the sized resistors beat equal ones, but
+in the transistor transient of lieda_core over the test sine the bus delay
+spread is wider with sized than with equal resistors (make delay-report).
+A scratch run of the string and banks alone, without the amplifier, gave
+nearly the same step delays as the whole core, so the spread comes from the
+banks' switching, the charge of note 4.5 that the linear model does not
+hold. The sized set still gives the better SFDR on the sine bench (section
+3 of the README), and the delay budget stays open.
+
 5. Waveforms read
 =================
 

@@ -23,9 +23,11 @@ from .string_netlist import (COMP_WIDTH_UM, EXTRACTED_NETLIST, STRING_NETLIST, T
 ROOT = Path(__file__).resolve().parents[1]
 RUN_FOLDER = ROOT / "build" / "compensation"
 
-# The kit's shortest res_high_po. The middle taps, where the string's own
-# resistance peaks, want less than any resistor at all.
-COMP_MIN_LENGTH_UM = 0.5
+# The middle taps, where the string's own resistance peaks, want less than
+# any resistor at all. The heads' li1 reaches 0.08 um into each end of the
+# body, and Magic refuses a body narrower than 0.35 um between them, so the
+# shortest drawn resistor is 0.6 um.
+COMP_MIN_LENGTH_UM = 0.6
 SIZING_CORNERS = ("tt", "ss_cold")
 COMP_MAX_LENGTH_UM = 60.0
 LENGTH_GRID_UM = 0.01

@@ -60,10 +60,15 @@ def test_a_unit_losing_a_segment_reaches_the_layout(tmp_path):
     assert plan.row_h == fp.Floorplan(read_string_netlist()).row_h
 
 
+def top_tap_length(text, length):
+    return re.sub(r"^(XRC64 .* l=)[0-9.]+", rf"\g<1>{length}", text, flags=re.M)
+
+
 def test_a_longer_tap_resistor_grows_the_band(tmp_path):
     base = fp.Floorplan(read_string_netlist())
-    net = edited_netlist(tmp_path, lambda text: text.replace("l=22.24", "l=30.00"))
-    assert fp.Floorplan(net).band_h == pytest.approx(base.band_h + 30.00 - 22.24)
+    longest = max(length for _, length in base.comp.values())
+    net = edited_netlist(tmp_path, lambda text: top_tap_length(text, "30.00"))
+    assert fp.Floorplan(net).band_h == pytest.approx(base.band_h + 30.00 - longest)
 
 
 def test_dummies_must_match_the_drawing(tmp_path):
@@ -92,8 +97,8 @@ def test_every_unit_row_has_dummy_rows_on_the_segment_pitch():
 
 
 def test_tap_resistor_lengths_are_drawn_as_written(tmp_path):
-    net = edited_netlist(tmp_path, lambda text: text.replace("l=22.24", "l=29.915"))
+    net = edited_netlist(tmp_path, lambda text: top_tap_length(text, "29.915"))
     assert fp.Floorplan(net).comp[64] == (2.85, 29.915)
-    net = edited_netlist(tmp_path, lambda text: text.replace("l=22.24", "l=22.243"))
+    net = edited_netlist(tmp_path, lambda text: top_tap_length(text, "22.243"))
     with pytest.raises(NetlistError, match="XRC64.*grid"):
         fp.Floorplan(net)
