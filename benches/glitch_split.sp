@@ -47,6 +47,6 @@ Cnext_b B_OUT    VSS  2p
 save v(a_out) v(b_out) v(xcore_a.buse) v(xcore_a.buso) v(xcore_b.buse) v(xcore_b.buso)
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 350n 0 0.2n
+tran 0.05n 430n 0 0.2n
 wrdata split.txt v(a_out) v(b_out) v(xcore_a.buse) v(xcore_a.buso) v(xcore_b.buse) v(xcore_b.buso)
 .endc

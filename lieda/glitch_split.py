@@ -2,9 +2,10 @@
 # glitch_split.py : sources for the carry-glitch split run
 # ----------------------------------------------------------------------------
 
-"""The split run steps two cores through one major carry, 511 to 512. One has the drawn
-string, the other has every tap fed by its own ideal source through its own
-compensation resistor, so no charge is shared along the string. What the
+"""The split run steps two cores through one major carry, 511 to 512. One
+has the drawn string, the other has every tap fed by its own ideal source
+through its own compensation resistor, so no charge is shared along the
+string. What the
 second core still shows is the switch lines' charge injection and each
 line's recharge through its own tap; the difference is the string's share.
 
@@ -15,30 +16,21 @@ import argparse
 import sys
 from pathlib import Path
 
+from .coresine import FIRST_EDGE, PERIOD, line_source
 from .decode import LINE_NETS, read_table
 from .string_netlist import TAP_COUNT, read_string_netlist, string_node
 
 # The lines that float at the carry get the voltages that the glitch bench
 # leaves on them, so the carry is preceded by the same codes.
 SEQUENCE = (255, 256, 255, 511, 512)
-FIRST_S = 20e-9        # first change of code
-PERIOD_S = 62.5e-9
-EDGE_S = FIRST_S + (len(SEQUENCE) - 2) * PERIOD_S   # the carry
-RISE_S = 150e-12       # as the controller's bridges
+EDGE_S = FIRST_EDGE + (len(SEQUENCE) - 2) * PERIOD   # the carry
 REFP_V, REFN_V = 0.75, 0.25
 
 
 def line_sources(table, codes, prefix):
-    """PWL sources that drive every line net through the codes, one change each period from FIRST_S."""
-    out = []
-    for net in LINE_NETS:
-        levels = ["{vdd}" if table[code][net] else "0" for code in codes]
-        points = [f"0 {levels[0]}"]
-        for n in range(1, len(codes)):
-            edge = FIRST_S + (n - 1) * PERIOD_S
-            points.append(f"{edge:.4e} {levels[n - 1]} {edge + RISE_S:.4e} {levels[n]}")
-        out.append(f"vline_{(prefix + net).lower():<12} {prefix + net:<10} VSS  PWL({' '.join(points)})")
-    return "\n".join(out) + "\n"
+    """PWL sources that drive every line net through the codes, one change a period."""
+    return "\n".join(line_source(prefix + net, [table[code][net] for code in codes])
+                     for net in LINE_NETS) + "\n"
 
 
 def ideal_taps(netlist):

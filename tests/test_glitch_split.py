@@ -20,13 +20,13 @@ def table_of(levels_by_code):
 def test_lines_change_once_a_period_at_the_right_times():
     table = table_of({1: {"COL0": 1}, 2: {"COL1": 1}, 3: {"COL0": 1, "COL1": 1}})
     text = glitch_split.line_sources(table, (1, 2, 3), "A_")
-    col0 = re.search(r"^vline_a_col0 +A_COL0 +VSS +PWL\(([^)]*)\)", text, re.M).group(1).split()
-    pairs = list(zip(col0[0::2], col0[1::2]))
-    first, period = glitch_split.FIRST_S, glitch_split.PERIOD_S
-    assert pairs[0] == ("0", "{vdd}")
-    assert float(pairs[1][0]) == pytest.approx(first) and pairs[1][1] == "{vdd}" and pairs[2][1] == "0"
-    assert float(pairs[3][0]) == pytest.approx(first + period) and pairs[4][1] == "{vdd}"
-    assert len(text.splitlines()) == len(LINE_NETS)
+    col0 = re.search(r"^VA_COL0 +A_COL0 +VSS +PWL\(([^)]*)\)", text, re.M).group(1).split()
+    times, levels = [float(x) for x in col0[0::2]], col0[1::2]
+    first, period = glitch_split.FIRST_EDGE, glitch_split.PERIOD
+    assert levels == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    assert (times[1] + times[2]) / 2 == pytest.approx(first)
+    assert (times[3] + times[4]) / 2 == pytest.approx(first + period)
+    assert len(re.findall(r"^V", text, re.M)) == len(LINE_NETS)
 
 
 def test_ideal_taps_keep_each_compensation_resistor():
