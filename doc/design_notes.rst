@@ -137,7 +137,12 @@ After the first change a full-scale fall at ss_cold reached 1 mV in 14 ns
 and then drifted back to 2.9 mV, decaying over about 10 ns. The fold nodes,
 which swing by about 0.26 V while the pairs slew, kicked VBN by 120 mV
 through the cascode gates, and VBN recovered through the replica's 21 kohm.
-The replica now runs four units into 5.3 kohm (scratch step runs).
+Four replica units into 5.3 kohm removed the drift in scratch step runs,
+but they lifted the bias block's current to 90 uA at ff_hot, outside the
+20 to 80 uA band that the startup bench holds for a running bias. The
+replica now runs two units into 10.6 kohm, which reads 68 uA there, and the
+glitch bench's worst full-scale settling moves from 28.9 to 30.1 ns
+(signoff sim glitch at every corner).
 
 3.7 The smaller Miller capacitor cost phase margin at ff_hot
 ------------------------------------------------------------

@@ -21,10 +21,10 @@ xr        degen      vss        vss                  sky130_fd_pr__res_high_po  
 
 * The replica runs at the current density of the fold cascodes, so the fold nodes sit at
 * the voltage across xra. Slewing fold nodes kick vbn through the cascode gates, so the
-* replica runs four units to recover it within a few ns.
-xp3       vbn        vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=18 l=2 m=4       as=5.22 ad=5.22 ps=36.58 pd=36.58 $ four 8 uA units: vbn at about 7 kohm
-xnc       vbn        vbn        shift      vss       sky130_fd_pr__nfet_01v8      w=16 l=0.5 m=4     as=4.64 ad=4.64 ps=32.58 pd=32.58 $ replica of four cascode fingers
-xra       shift      vss        vss                  sky130_fd_pr__res_high_po    w=1 l=16                                       $ 5.3 kohm: 0.17 V at tt, 0.21 V at ff_hot
+* replica runs two units to recover it within a few ns.
+xp3       vbn        vbp        vdd        vdd       sky130_fd_pr__pfet_01v8      w=18 l=2 m=2       as=5.22 ad=5.22 ps=36.58 pd=36.58 $ two 8 uA units: vbn at about 12 kohm
+xnc       vbn        vbn        shift      vss       sky130_fd_pr__nfet_01v8      w=16 l=0.5 m=2     as=4.64 ad=4.64 ps=32.58 pd=32.58 $ replica of two cascode fingers
+xra       shift      vss        vss                  sky130_fd_pr__res_high_po    w=1 l=32                                       $ 10.6 kohm: 0.17 V at tt, 0.21 V at ff_hot
 
 * ==== Start-up =============================================================
 
