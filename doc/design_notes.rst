@@ -127,8 +127,9 @@ tt and 12 V/us at ss_cold. A full-scale fall settled to 1 LSB in 54 ns at
 tt and 73 ns at ss_cold (scratch step runs of the amplifier and bias with
 1 kohm bus sources). Each fold source now carries the whole tail current,
 the Miller capacitor is one 1.7 pF MIM and the second stage runs at about
-290 uA. The glitch bench's full-scale steps settle in 20 and 22 ns at tt
-(rising, falling) and 26 and 28 ns at ss_cold, on the schematic string.
+290 uA. The glitch bench's full-scale steps now settle in 24.4 and
+23.5 ns at tt (rising, falling) and 26.6 and 30.1 ns at ss_cold (CI run of
+this revision, extracted string).
 
 3.6 Slewing fold nodes kicked the cascode bias
 ----------------------------------------------
@@ -248,50 +249,45 @@ hold. The sized set still gives the better SFDR on the sine bench (section
 5. Waveforms read
 =================
 
-The waveforms below were read from the sine bench at tt in the CI run of
-this revision (signoff run, schematic).
+The waveforms below were read from the sine bench at ss_cold in the CI run
+of this revision (signoff run, drawn string extracted with capacitance, the
+other blocks as schematics).
 
 - OUT stays at 0 V until amp_en rises at 0.907 us, ten clock edges after the
-  PD capture edge at 0.281 us, then overshoots once to about 0.6 V, settles
-  onto the code within about 50 ns and follows the 0.25 to 0.75 V staircase
-  of the test sine with each step settled well inside its 62.5 ns period.
-- BUSE and BUSO sit at the taps of code 0 until the controller wakes at
-  0.41 us, then carry the two taps of each code, one tap (7.8 mV) apart, and
-  after each update settle within 0.5 mV of the new tap in 5.5 ns typically
-  and 9.3 ns at most, with a short switching kick visible on each step.
+  PD capture edge at 0.281 us, then rises to the code and follows the 0.25
+  to 0.75 V staircase of the test sine (0.2512 to 0.7491 V over the
+  record). After each update it is within 1 LSB of its final value in
+  16 ns typically and 21 ns at most, well inside the 62.5 ns period.
+- BUSE and BUSO carry the two taps of each code, one tap (7.8 mV) apart,
+  and after each update settle within 0.5 mV of the new tap in 5.1 ns
+  typically and 9.1 ns at most.
 - amp_en switches cleanly from 0 V to VDD with the 150 ps bridge edge, and
   the output pull-down releases OUT on the same edge.
 
-In the wake bench of the same run (tt), OUT rises at 0.907 us, overshoots
-to 0.863 V and settles at 0.748 V for code 1023. It falls at 6.66 us,
-0.16 us after PD rises, and is below 0.2 mV by 6.8 us. On the second
-wake-up it rises at 8.157 us, overshoots to 0.598 V and settles at 0.251 V
-for code 0. The overshoot on enable is a glitch of up to 0.35 V into the
-next stage before READY, which no row judges. The 1.3 mV low reading at
-code 1023 and the 1.3 mV high reading at code 0 are gain and offset, which
-the endpoint fit removes.
+The glitch bench of the same run shows a full-scale fall at ss_cold
+reaching 1 LSB after 30.1 ns and a full-scale rise after 26.6 ns, each a
+slewed ramp that approaches its final value from one side. While OUT slews,
+the selected bus is pulled up to 9.6 mV off its tap on the rise and 2.7 mV
+on the fall. At the 511 to 512 carry BUSE now moves by at most 1.2 mV and
+OUT by at most 0.6 mV, where note 4.5 saw both buses sag by about 12 mV. The wake bench of the
+same run wakes the macro within 0.694 to 0.714 us of PD at the pin over the
+corners, and OUT falls by 748 mV when the macro powers down from code 1023.
 
-In a scratch copy of the startup bench at ss_cold that also wrote the
-ammeter currents, the bias current rises to 27 uA within 50 ns of EN and
-creeps to its final 31.3 uA by 1.44 us. In the ramp case it is 0.014 uA at
-10 us (VDD 0.77 V), 1.8 uA at 15 us (1.17 V), 29.6 uA at 18 us and at its
-final value by the end of the ramp.
-
-In a scratch copy of the sleep bench at ff_hot that also wrote the VDD
-current and the enables, the macro draws 0.69 mA while converting, both
-enables fall together at 3.41 us, three clock edges after PD rises, and the
-VDD current decays through 0.073 uA (3.6 to 4.0 us) and 0.024 uA (4 to 5 us)
-to the 0.0128 uA that the bench averages, with peaks of 0.015 uA on clock
-edges. OUT stays below 6 uV throughout. That copy also showed the failed
-second evaluation of note 2.1, because its added control block broke the
-supply_ua measure.
+The figures of the first landing's waveforms, read in its own CI run, were
+these. At tt OUT overshot once to about 0.6 V on enable, and on the wake
+bench it overshot to 0.863 V before settling at 0.748 V for code 1023,
+a glitch of up to 0.35 V into the next stage before READY, which no row
+judges. In a scratch copy of the startup bench at ss_cold the bias current
+rose to 27 uA within 50 ns of EN. In a scratch copy of the sleep bench at
+ff_hot both enables fell three clock edges after PD and the VDD current
+decayed to 0.0128 uA, with peaks of 0.015 uA on clock edges.
 
 6. Compensation against a plain string
 ======================================
 
-With every compensation resistor at their mean length of 7.76 um
-(make uncompensated-sine, schematic), the sine bench reads 64.2 dBc at tt
-against 67.3 dBc with the sized resistors. The compensation script's Elmore
-spread does not show this gain, because its per-step spread is set by the
-small steps near the peaks of the sine and by where each row line was left
-by the previous code, so it is kept as a print and its budget stays open.
+With every compensation resistor at their mean length of 2.13 um, drawn and
+extracted (make uncompensated-sine), the sine bench reads 65.1 dBc at tt
+and 65.2 dBc at ss_cold, against 70.2 and 69.6 dBc with the sized
+resistors in the CI run of this revision. The first landing's sized set,
+whose own figure was worse than equal resistors, gave 67.3 dBc at tt
+against 64.2 dBc with equal ones on the schematic.
