@@ -39,12 +39,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # The drawn string has its own configuration. It runs beside the macro's on
-# two cores, because its DRC, LVS and extraction run one after another, and
-# its log follows the macro's so that one log shows both verdicts.
+# two more cores, because its DRC, LVS and extraction run one after another,
+# and its log follows the macro's so that one log shows both verdicts.
 signoff: all
 	status=0; \
 	signoff run -j 2 signoff/lieda_string.toml > build/signoff_string.log 2>&1 & string=$$!; \
-	signoff run -j 6 signoff/lieda.toml || status=1; \
+	signoff run -j 8 signoff/lieda.toml || status=1; \
 	wait $$string || status=1; \
 	cat build/signoff_string.log; \
 	exit $$status
@@ -77,7 +77,7 @@ compensation: all $(EXTRACTED_STRING)
 
 plots: all linearity-plot
 	$(PYTHON) -m lieda.plots sine build/signoff/lieda/spec/sine/tt doc/sine_tt.png \
-	    --title "Test sine at tt, schematic (signoff run, sine bench)"
+	    --title "Test sine at tt, extracted string (signoff run, sine bench)"
 
 # The same macro with every compensation resistor at the mean length, to show
 # what the equalisation buys on transistors.

@@ -8,22 +8,32 @@
 
 LIEDA is a 10-bit, 16 MS/s voltage-output DAC hard macro for one I or Q path
 of a sub-GHz radio transmitter. A 64-unit res_high_po string between REFN
-(0.25 V) and REFP (0.75 V) gives the six coarse bits. Odd and even
-transmission-gate banks put two adjacent taps on the buses BUSE and BUSO.
-A two-stage Miller amplifier with sixteen interpolating pfet_01v8_lvt input
-pairs places m of its pairs on the upper tap and forms the four fine bits,
-and drives the 2 pF next stage as a follower. A beta-multiplier bias serves
-the amplifier, and a synchronous controller registers the code, drives every
-switch line and sequences wake-up.
+(0.25 V) and REFP (0.75 V) gives the six coarse bits. Odd and even switch
+banks put two adjacent taps on the buses BUSE and BUSO. A two-stage Miller
+amplifier with sixteen interpolating pfet_01v8_lvt input pairs places m of
+its pairs on the upper tap and forms the four fine bits, and drives the
+2 pF next stage as a follower. A beta-multiplier bias serves the amplifier,
+and a synchronous controller registers the code, drives every switch line
+and sequences wake-up.
 
 The design's one technique is time-constant equalisation. Every tap carries
 a series res_high_po resistor, sized by `lieda/compensation.py` from the
-loaded network, so that the amplifier input sees one RC at every code and
-settling adds no harmonic. Everything else is plain.
+loaded network with the drawn string's extracted wire capacitance, so that
+the steps of the test sine reach the amplifier input with one delay and
+settling adds as little harmonic as the network allows. Everything else is
+plain.
+
+The banks are NMOS pass gates, not the transmission gates that the
+specification draws. Over the taps' 0.25 to 0.75 V a PMOS half hardly
+conducts. In the tapsel block run a 20 um pfet_01v8_lvt half at 0.35 um
+beside a 20 um row switch adds 5.8 % of conductance at 0.75 V at tt, 3.4 %
+at ss_cold, 16 % at ss_hot and 6.6 % at ff_hot, and none below 0.5 V, for
+twice the gate charge and junction load (`signoff sim signoff/lieda.toml
+tapsel_ron`, schematic).
 
 ```
  REFP --+----------------+
-        |  lieda_string  |  64 units of 5 x res_high_po, 65 tap resistors
+        |  lieda_string  |  64 units of 6 x res_high_po, 65 tap resistors
  REFN --+-------+--------+
                 | TAP0..TAP64
         +-------+--------+     COL0..7 ROWE0..7 ROWO0..7 TOP
@@ -50,7 +60,7 @@ The macro has one supply domain for the analog blocks and the logic.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| REFP, REFN | input | String references, 0.75 V and 0.25 V, about 130 uA |
+| REFP, REFN | input | String references, 0.75 V and 0.25 V, about 160 uA |
 | OUT | output | Follower output into 2 pF, pulled to VSS in power-down |
 | CLK | input | 16 MHz update clock, rising edge, running in power-down |
 | RST_N | input | Asynchronous controller reset, active low |
@@ -60,73 +70,204 @@ The macro has one supply domain for the analog blocks and the logic.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/lieda.toml` in the CI run
-of this revision (`.ci/run` on a clean clone), on the transistor schematics
-with the controller running through d_cosim. None comes from an extracted
-layout or from the model yet. Where a bench prints several values (codes,
-wake-ups, cases), the worst is given.
+The figures below come from the CI run of this revision (`.ci/run` on a
+clean clone, `signoff run` on both configurations). They are transistor
+figures with the drawn string extracted and put back (capacitance only in
+the macro's benches, resistance and capacitance in the string's own run)
+and the other blocks as schematics, with the controller running through
+d_cosim. None comes from the model yet. Where a bench prints several values
+(codes, wake-ups, seeds, steps), the worst is given.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| SFDR, 875 kHz full scale (dBc) | 67.3 | 65.1 | 66.2 | 66.1 | at least 60 | sine |
-| Wake-up to within 1 LSB (us) | 0.715 | 0.717 | 0.736 | 0.711 | at most 2 | wake |
-| Phase margin into 2 pF (deg) | 79.3 | 81.7 | 80.2 | 75.0 | at least 55 | loop |
-| Bias start-up (us) | 0.31 | 0.44 | 0.37 | 0.24 | at most 2 | startup |
-| Active current (mA) | 0.520 | | | | at most 1.4 | active |
-| Power-down current (uA) | | | | 0.013 | at most 2 | sleep |
-| Output noise, 1 kHz to 8 MHz, 85 C (uVrms) | 64.3 | | 65.2 | 63.3 | at most 120 | noise |
+| SFDR, 875 kHz full scale (dBc) | 70.2 | 69.6 | 69.7 | 70.2 | at least 60 | sine |
+| INL, 20 seeds at 1.62 V (LSB) | 0.498 | 0.482 | 0.473 | 0.426 | at most 1 | linearity |
+| DNL, 20 seeds at 1.62 V (LSB) | 0.041 | 0.058 | 0.036 | 0.032 | at most 0.5 | linearity |
+| Wake-up to within 1 LSB, from PD at the pin (us) | 0.704 | 0.712 | 0.714 | 0.694 | at most 2 | wake |
+| Phase margin into 2 pF (deg) | 68.6 | 71.8 | 69.6 | 61.8 | at least 55 | loop |
+| Bias start-up (us) | 0.38 | 0.53 | 0.45 | 0.30 | at most 2 | startup |
+| Active current (mA) | 0.739 |  |  |  | at most 1.4 | active |
+| Power-down current (uA) |  |  |  | 0.016 | at most 2 | sleep |
+| Output noise, 1 kHz to 8 MHz, 85 C (uVrms) | 77.5 |  | 78.4 | 76.4 | at most 120 | noise |
+| String INL, 20 seeds, rc-extracted string alone (LSB) | 0.473 | 0.477 | 0.461 | 0.472 | at most 1 | string_dc |
 | OUT fall on power-down after code 1023 (mV) | 748 | 748 | 748 | 748 | at least 700 | wake |
-| Final bias current, both start-up cases (uA) | 42.7 | 31.3 | 40.7 | 57.3 | 20 to 80 | startup |
-| INL, DNL, model agreement, logic, flow | | | | | | not built yet |
+| Final bias current, both start-up cases (uA) | 50.8 | 37.2 | 48.6 | 68.3 | 20 to 80 | startup |
+| Major-carry glitch area (LSB ns) | 8.5 | 6.4 | 7.9 | 11.8 | at most 12.5 | glitch |
+| Full-scale settling to 1 LSB (ns) | 24.4 | 30.1 | 29.0 | 21.4 | at most 40 | glitch |
 
-The last two rows are the project's own, in `signoff/lieda.toml`. The first
-fails if the clock gate closes before the enables are cleared, so that the
-amplifier stays on after a power-down that follows conversion. The second
-fails for a bias that never leaves its zero-current state.
+The last four rows are the project's own, in `signoff/lieda.toml`. The
+first fails if the clock gate closes before the enables are cleared, so that
+the amplifier stays on after a power-down that follows conversion. The
+second fails for a bias that never leaves its zero-current state. The
+glitch row holds the budget of 0.2 LSB over one update period, and the
+settling row a full-scale step well inside the 62.5 ns period.
 
 Note that the active and sleep figures leave out the controller, because
 d_cosim draws no current. They cover the analog macro and the switch-line
 drivers only. The noise figure is a .noise estimate at code 512, because
 ngspice has no periodic noise analysis for a clocked circuit. The wake
 bench wakes the macro at code 1023, powers it down from there, and wakes it
-again at code 0, and both wake-ups are judged. The start-up bench reads
-0 us after a 20 us supply ramp at every corner, because the bias current is
-within 5 % of its final value before the ramp ends, and it fails unless that
-final current lies between 20 and 80 uA.
+again at code 0, and times both wake-ups from PD crossing VDD/2 at the pin.
 
-![Test sine at tt](doc/sine_tt.png)
+### 3.1 SFDR and settling
 
-The planted amplifier fault (`tests/faults/amp_miller_to_vss.patch`, the
-Miller capacitors returned to VSS) drives the loop bench's phase margin to
-between -5.4 and 0.9 degrees over the corners and codes in the same CI run,
-and is caught by the phase_margin row.
+The SFDR of every corner now sits at or within 0.6 dB of the floor of the
+ideal 10-bit staircase, which reads 70.2 dBc through the same code with its
+largest spur at bin 13. The table compares three versions of the macro at each corner.
+The first landing's figures come from its CI run on schematics with five
+segments a unit. The figures before the amplifier rework come from
+`signoff sim signoff/lieda.toml sine` at revision 5295c1b (six segments a
+unit, schematic string, the first landing's amplifier, compensation and
+20 um column switches). The delay of a step is its error area over its
+size, read from the sine record for every step of 16 LSB or more
+(`step_delays.txt` in the run folder), and the spread is the greatest less
+the least over the record.
 
-The compensation script's Elmore delay at the amplifier input over the 120
-coarse steps of the test sine is given below (`make delay-report`, a linear
-RC model built from schematic block runs). Its spread does not meet the
-0.15 ns budget, which stays open. On transistors the sized resistors are
-worth 3.2 dB of SFDR at tt against equal ones (`make
-uncompensated-sine`, 64.2 dBc on the schematic).
-
-| Corner | Mean delay (ns) | Spread, sized (ns) | Spread, equal resistors (ns) |
-|---|---|---|---|
-| tt | 0.673 | 0.622 | 0.582 |
-| ss_cold | 0.787 | 0.804 | 0.674 |
-
-The delay against code, by eighths of the code range, is given in the next
-table as the least and greatest delay of the steps that end in each range
-(ns).
-
-| Codes | Steps | tt, least | tt, greatest | ss_cold, least | ss_cold, greatest |
+| Corner | First landing SFDR | Before: SFDR, spur | Before: delay spread, rise / fall mean (ns) | Now: SFDR, spur | Now: delay spread, rise / fall mean (ns) |
 |---|---|---|---|---|---|
-| 0 to 127 | 25 | 0.367 | 0.988 | 0.419 | 1.120 |
-| 128 to 255 | 14 | 0.445 | 0.779 | 0.507 | 0.885 |
-| 256 to 383 | 10 | 0.499 | 0.662 | 0.570 | 0.755 |
-| 384 to 511 | 10 | 0.537 | 0.673 | 0.616 | 0.772 |
-| 512 to 639 | 12 | 0.540 | 0.685 | 0.621 | 0.791 |
-| 640 to 767 | 10 | 0.508 | 0.699 | 0.592 | 0.815 |
-| 768 to 895 | 14 | 0.391 | 0.851 | 0.471 | 1.018 |
-| 896 to 1023 | 25 | 0.428 | 0.989 | 0.522 | 1.223 |
+| tt | 67.3 | 66.9, bin 14 | 5.78, 5.31 / 5.90 | 70.2, bin 13 | 1.96, 3.14 / 3.27 |
+| ss_cold | 65.1 | 64.5, bin 14 | 2.58, 6.80 / 7.00 | 69.6, bin 14 | 0.99, 3.98 / 3.89 |
+| ss_hot | 66.2 | 66.6, bin 28 | 4.72, 6.61 / 7.17 | 69.7, bin 13 | 1.46, 3.91 / 4.06 |
+| ff_hot | 66.1 | 66.3, bin 28 | 7.55, 4.16 / 4.89 | 70.2, bin 13 | 2.82, 2.52 / 2.75 |
+
+Before the rework the largest spurs were even harmonics (bin 14 at tt and
+ss_cold, bin 28 at ss_hot and ff_hot). Falling steps of 16 to 80 LSB took
+0.8 to 1.7 ns longer than rising ones, because each fold source carried only
+half the tail current, and such a direction-dependent delay makes even
+harmonics. Now the spur is the staircase's own quantisation spur at every
+corner but ss_cold, where the second harmonic (bin 14) leads at 69.6 dBc.
+Rising and falling steps differ by at most 0.23 ns on average. The
+shortest delays belong to the steps into codes 1008 to 1023 (1.7 ns at tt,
+0.3 ns at ff_hot, against a mean near 3.2 and 2.6 ns), where BUSE reaches
+tap 64 through its own path of two 20 um switches instead of a 3.5 um
+column switch, and they set most of the remaining spread.
+
+A full-scale step (0 to 1023 and back) settles within 1 LSB in the times
+below, from the glitch bench's SEL15 edge (the amplifier's local select
+line) to the last exit from a 1 LSB band around the value 250 ns later.
+
+| Corner | Rising (ns) | Falling (ns) |
+|---|---|---|
+| tt | 24.4 | 23.5 |
+| ss_cold | 26.6 | 30.1 |
+| ss_hot | 29.0 | 27.8 |
+| ff_hot | 21.4 | 19.7 |
+
+### 3.2 Static linearity
+
+INL and DNL are endpoint-fit over 1024 codes assembled by
+`lieda/linearity.py` from 41 operating points of lieda_core a sample (the
+65 tap voltages, every fine code at k = 32 and 33, eight coarse codes and
+code 1023), at 1.62 V and 20 fixed seeds at every corner. The worst seed of
+each corner is given below.
+
+| Corner | Worst INL (LSB) | Code, seed | Worst DNL (LSB) | Code, seed |
+|---|---|---|---|---|
+| tt | 0.498 | 402, 2 | 0.041 | 706, 10 |
+| ss_cold | 0.482 | 398, 2 | 0.058 | 706, 10 |
+| ss_hot | 0.473 | 402, 2 | 0.036 | 706, 10 |
+| ff_hot | 0.426 | 402, 2 | 0.032 | 706, 10 |
+
+The assembly is shown against direct operating points by `make
+linearity-check`: over 64 codes spread across the range at tt on two seeds,
+the assembled transfer differs from the direct operating points by at most
+0.0018 LSB (code 719 on the second seed, 0.0006 LSB on the first), with
+the string extracted and the other blocks as schematics. The figure below
+shows the worst sample of the CI run.
+
+![INL and DNL of the worst sample](doc/linearity_worst.png)
+
+### 3.3 Carry glitch
+
+The glitch bench steps the macro through the major carries 127/128,
+255/256, 511/512 and 767/768, up and down, and integrates |OUT - final|
+over the update period after each carry, so that a clean 1 LSB step still
+counts its own settling (about 3 LSB ns). The worst carry at every corner
+is below.
+
+| Corner | Worst carry | Area (LSB ns) |
+|---|---|---|
+| tt | 511 to 512 | 8.5 |
+| ss_cold | 255 to 256 | 6.4 |
+| ss_hot | 255 to 256 | 7.9 |
+| ff_hot | 511 to 512 | 11.8 |
+
+The split run (`signoff sim signoff/lieda.toml glitch_split`) steps one core
+with the drawn string and one whose taps are ideal sources behind their own
+compensation resistors through the 511 to 512 carry. With 20 um column
+switches the first read 93 LSB ns at tt and the second 3.1 LSB ns, so the
+string's shared recharge of the row lines and the moving bus, not the lines'
+own injection, was the larger part. Narrowing the column switches, whose
+junctions are most of a row line's load, cut it. At tt the split run read
+42 LSB ns with 10 um column switches and 17 LSB ns with 5 um ones, while
+10 um row switches made it worse (98 LSB ns). With the 3.5 um column
+switches of this revision it reads the figures below (`signoff sim
+signoff/lieda.toml glitch_split` at every corner, extracted string). The
+narrower switches move the switch-change figure of section 3.4 the wrong
+way, but the sine bench at ss_cold preferred them (65.8 dBc with 20 um,
+67.5 with 10 um, 68.4 with 5 um and 67.6 with 3.5 um column switches, with
+the compensation of the first landing, in scratch runs), and the sizing
+that followed takes their resistance into account.
+
+| Corner | Drawn string (LSB ns) | Ideal taps (LSB ns) | String's share (LSB ns) |
+|---|---|---|---|
+| tt | 8.8 | 2.9 | 5.8 |
+| ss_cold | 6.8 | 4.3 | 2.4 |
+| ss_hot | 7.2 | 4.0 | 3.3 |
+| ff_hot | 12.4 | 2.3 | 10.1 |
+
+### 3.4 Time-constant equalisation
+
+The compensation is sized by `make compensation` from the extracted string
+at tt and ss_cold together, on the steps of the test sine as they happen,
+and the array is drawn and extracted again until no length moves by more
+than the sizing grid of 0.01 um. Three passes were needed (largest moves
+0.03 and then 0.01 um). The sizing model is the linear RC network of
+string, banks, lines, buses and the amplifier's input load, which moves from
+7.7 to 44.8 fF a bus with the fine code at tt (amplifier block run). Its
+figure is the spread of each step's delay at the amplifier input less the
+common delay, weighted by the step's size (`make delay-report`, model,
+extracted string).
+
+| Corner | Common delay (ns) | Weighted spread, sized (ns) | Weighted spread, equal (ns) |
+|---|---|---|---|
+| tt | 0.472 | 0.214 | 0.291 |
+| ss_cold | 0.582 | 0.214 | 0.390 |
+
+The same comparison on transistors is a transient of lieda_core over the
+test sine at each corner, with the sized and with equal resistors (2.13 um,
+their mean), whose every coarse step's delay (first moment from the line
+edge) `make delay-report` prints. This transient uses the string's
+schematic, without the extracted wire capacitance. Its spreads are given
+below (schematic).
+
+| Corner, resistors | BUSE spread (ns) | BUSO spread (ns) | Input, weighted spread (ns) |
+|---|---|---|---|
+| tt, sized | 1.518 | 1.653 | 0.654 |
+| tt, equal | 1.116 | 1.572 | 0.721 |
+| ss_cold, sized | 1.108 | 1.824 | 0.636 |
+| ss_cold, equal | 0.949 | 1.865 | 0.743 |
+
+At the amplifier input the sized set beats the equal one at both corners,
+while each bus alone spreads wider, because the banks' switching charge,
+which the linear model does not hold, dominates a bus's own delay. The sine
+bench gives the worth of the sizing on the drawn and extracted macro
+(`make uncompensated-sine` draws and extracts the array with equal
+resistors).
+
+| Corner | Sized (dBc) | Equal resistors (dBc) |
+|---|---|---|
+| tt | 70.2 | 65.1 |
+| ss_cold | 69.6 | 65.2 |
+
+The 0.15 ns budget for the delay at the amplifier input is not met, after
+three recorded attempts (least-squares sizing at tt with a 2 um floor,
+0.231 ns; with the kit's 0.5 um floor, 0.206 ns; sizing over tt and ss_cold
+together and narrowing the band, 0.201 ns, all on the schematic string).
+The model shows what limits it: without the row lines' 140 fF the spread
+falls from 0.206 to 0.117 ns, so the lines that recharge through the
+string's shared resistance on a column change set it. The amplifier's
+moving load changes it by under 0.003 ns.
 
 ## 4. Blocks
 
@@ -135,28 +276,72 @@ each size beside its device. `lieda_core` holds the four analog blocks with
 the switch lines as ports, and `lieda` adds the controller.
 
 The sizes below are the ones in the netlists. The unit resistance comes from
-the string block run (`signoff sim signoff/lieda.toml string_unit`), the
-switch resistance from the tapsel block run (`signoff sim
-signoff/lieda.toml tapsel_ron`), both at each corner, and the amplifier and
-bias figures from the loop and startup benches of the CI run. All are
-schematic figures.
+the string block run (`signoff sim signoff/lieda.toml string_unit`, schematic
+string), the switch resistance from the tapsel block run (`signoff sim
+signoff/lieda.toml tapsel_ron`, schematic), both at each corner, and the
+amplifier and bias figures from the loop, startup and glitch benches of the
+CI run (extracted string).
 
 | Block | Contents |
 |---|---|
-| lieda_string | 64 units of five 5.73 x 4.00 um res_high_po segments in parallel, each its own instance (59.9 ohm at tt, 52.8 to 69.7 ohm over the corners, 0.28 % one sigma by the kit's matching figures). It carries 130.5 uA from REFP at tt and 112 to 148 uA over the corners. 65 compensation resistors 2.85 um wide, 371 to 2676 ohm at tt by the sizing script (`make delay-report`). One dummy segment at each row end |
-| lieda_tapsel | Odd and even column and row banks of 20 um nfet_01v8_lvt switches, a two-switch path from tap 64 to BUSE, and a two-inverter driver on every line. A selected path reads 83 to 172 ohm over 0.25 to 0.75 V at tt, 85 to 567 ohm at ss_cold and 80 to 122 ohm at ff_hot |
-| lieda_amp | Sixteen 8/0.5 um pfet_01v8_lvt pairs, each with an 8 uA tail and its own bus switches, feeding folded NMOS cascodes. NMOS common-source second stage at 203 uA, 3.4 pF MIM Miller capacitor and a res_high_po nulling resistor. Unity-gain frequency 31 to 49 MHz and loop gain at 1 kHz above 87 dB over the corners |
-| lieda_bias | Beta multiplier with a 4.8 kohm res_high_po resistor, a VBN cascode replica, a start-up branch with its own series switch, and standard-threshold clamps to the zero-current state. 31 to 57 uA over the corners |
+| lieda_string | 64 units of six 5.73 x 4.00 um res_high_po segments in parallel, each its own instance, so that R_u stays under 65 ohm at every corner (49.9 ohm at tt, 55.3 at ss_cold, 58.1 at ss_hot, 44.0 at ff_hot, 0.25 % one sigma by the kit's matching figures). It carries 157 uA from REFP at tt. 65 compensation resistors 2.85 um wide and 0.60 to 10.78 um long, 212 to 1371 ohm at tt (sizing script). Dummy rows above and below every unit row, six-segment dummy columns at the row ends, dummies closing every compensation band and a top dummy row |
+| lieda_tapsel | Odd and even column banks of 3.5 um and row banks of 20 um nfet_01v8_lvt switches, a two-switch 20 um path from tap 64 to BUSE, and a two-inverter driver on every line. A selected path reads 83 to 592 ohm over 0.25 to 0.75 V at tt, 85 to 2148 ohm at ss_cold, 129 to 1857 ohm at ss_hot and 80 to 418 ohm at ff_hot. The column switches are narrow for the carry glitch (section 3.3) |
+| lieda_amp | Sixteen 8/0.5 um pfet_01v8_lvt pairs, each with an 8 uA tail and its own bus switches, feeding folded NMOS cascodes whose PMOS sources carry the whole 128 uA tail current each. NMOS common-source second stage at about 290 uA, one 1.7 pF MIM Miller capacitor and a 950 ohm res_high_po nulling resistor. Unity-gain frequency 76 to 109 MHz at code 512 and loop gain at 1 kHz above 83 dB over the corners |
+| lieda_bias | Beta multiplier with a 4.8 kohm res_high_po resistor, a VBN cascode replica of two units into 10.6 kohm, a start-up branch with its own series switch, and standard-threshold clamps to the zero-current state. The bias block draws 37 to 68 uA over the corners, replica included |
 
-## 5. Controller timing
+## 5. Layout
+
+The string, its compensation resistors and its dummies are drawn as one
+matched array by `layout/lieda_string.py`, a klayout.db script run with the
+kit's Python (`make layout`, which writes `build/layout/lieda_string.gds`).
+It reads every segment, every compensation length and every dummy from
+`spice/lieda_string.spice`, so schematic and layout cannot drift apart.
+
+The units lie horizontally, six segments stacked, eight units a row in the
+serpentine order, so taps k and k+1 sit side by side. Each in-row junction
+is one met1 bar over both facing head columns, and the seven turns and the
+reference ends are met1 to met3 plates at the array's edges, with REFP and
+REFN leaving on 37 um of met2 and met3. Every unit row has a dummy row
+above and below it and a six-segment dummy column at each end, so every
+active segment has segments of its own size on all sides. Each row's
+compensation resistors sit in a band next to it, one per tap with its
+string end next to its tap, closed by dummies. The 65 tap lines leave on
+met2 at the bottom edge on one 1.085 um pitch, a p-tap ring ties the
+substrate to VSS, and every port is labelled on metal in the top cell.
+
+The checks of `signoff/lieda_string.toml` in the CI run of this revision
+are given below.
+
+| Check | Result |
+|---|---|
+| Size | 106.1 x 547.3 um, 58,082 um^2 |
+| DRC, KLayout and Magic | no errors |
+| LVS, Magic and netgen | match |
+| Extraction with wire resistance (rc) | done, and string_dc simulates it |
+| string_inl, 20 seeds (LSB) | 0.473 at tt, 0.477 at ss_cold, 0.461 at ss_hot, 0.472 at ff_hot |
+| Planted li1 turn link | caught by string_inl |
+
+Magic extracts the string with wire resistance, so the turns reach
+string_inl. A scratch operating point of the rc extraction at tt without
+mismatch read each in-row junction at 0.864 to 0.865 ohm and each turn at
+1.019 to 1.024 ohm, a spread of 0.160 ohm, which by the 14 dR/R_u rule of
+the design review is about 0.045 LSB of INL. A turn cannot take an in-row
+junction's shape in a folded array, because both of its units meet at the
+same end, so the turns keep their plates and the difference stays on the
+open list. The tap lines carry about 15 to 90 fF each in the capacitance
+extraction, which the sizing and every macro bench take.
+
+![String array](doc/lieda_string.png)
+
+## 6. Controller timing
 
 The controller (`rtl/lieda_ctrl.sv`) runs in ngspice through d_cosim and
 Verilator, as two wrapper instances of the same RTL whose output vectors
 stay within the 32 bits that the simulator's shim reads correctly. The
 edges below count rising CLK edges from the first one that samples PD low.
 They follow from the RTL (two synchroniser stages, then 8 and 24 counts
-after bias_en). The sine bench of the CI run shows amp_en at 0.907 us, ten
-edges after the capture edge at 0.281 us.
+after bias_en). The sine bench of the first landing's CI run showed amp_en
+at 0.907 us, ten edges after the capture edge at 0.281 us.
 
 | Event | Edge |
 |---|---|
@@ -169,32 +354,56 @@ On PD assertion the clock gate stays open until the count, both enables and
 READY are clear, and then stops every register but the synchroniser. The
 switch lines hold their code in power-down.
 
-## 6. Building, testing and sign-off
+## 7. Building, testing and sign-off
 
 The project needs ngspice 45 with d_cosim and vlnggen, Verilator, the
-SKY130 PDK in `$PDK_ROOT`, make, g++, patch and python3 with venv (and rsync for `make uncompensated-sine`). The Python
-packages (numpy, scipy, matplotlib, pytest) are installed by make into
-`build/venv`. `signoff` is a tool the project needs: it judges the benches
-against the specification's rows. Its last line is the verdict, and only
-SIGNOFF PASS is signed off.
+SKY130 PDK in `$PDK_ROOT`, Magic, netgen, KLayout with its Python module
+(`$PYTHON_EXE`, else `python3`), make, g++, patch and python3 with venv
+(and rsync for `make uncompensated-sine`). The Python packages (numpy,
+scipy, matplotlib, pytest) are installed by make into `build/venv`.
+`signoff` is a tool the project needs: it judges the benches against the
+specification's rows. Its last line is the verdict, and only SIGNOFF PASS
+is signed off.
 
 On a fresh machine these two commands do all the set-up and run the work:
 
-    make signoff    # build everything, then signoff run signoff/lieda.toml
+    make signoff    # build everything, then signoff run on both configurations
     make test       # build everything, then the unit and interface tests
 
-`.ci/run` installs the system packages, runs both and prints the open items
-of `signoff/pending`. The CI run of this revision took 854 s of wall time on 8 cores, of which the sign-off run took about 13 minutes.
+`signoff/lieda_string.toml` judges the drawn string alone (DRC, LVS,
+extraction and string_inl), and `signoff/lieda.toml` the whole macro with
+the extracted string. `.ci/run` installs the system packages, runs both
+commands and prints the open items of `signoff/pending`. The CI run of this
+revision took 1979 s of wall time on 8 cores, above the 30-minute aim, with
+other simulations sharing the machine for part of it. `signoff/lieda.toml`
+spent 1046 s on its rows and 730 s on its two faults, and
+`signoff/lieda_string.toml` about 12 minutes on two cores beside it. The
+macro's run has since been given all 8 cores.
 
-Longer runs are make targets: `make delay-report` prints the compensation
-script's delay against code at tt and ss_cold, and `make uncompensated-sine`
-runs the sine bench at tt with every compensation resistor at the mean
-length.
+Longer runs are make targets, whose results are given in section 3.
 
-## 7. Open items
+| Target | Run |
+|---|---|
+| `make compensation` | sizes the compensation resistors from the extracted string at tt and ss_cold and rewrites their generated lines |
+| `make delay-report` | the sizing model's delays at tt and ss_cold, then a transient of lieda_core over the test sine with sized and with equal resistors |
+| `make uncompensated-sine` | the sine bench at tt and ss_cold with every compensation resistor at the mean length, drawn and extracted |
+| `make linearity-check` | the assembled 1024-code transfer against direct operating points of 64 codes |
+| `make plots`, `make layout-png` | the figures in `doc/` from the last sign-off run and the layout |
+
+## 8. Open items
 
 Every row of the specification that is not met or not built yet, and every
 missed budget, stands in `signoff/pending` with its reason, and CI prints
-that list. The linearity, model, logic-bench and flow rows are not built
-yet, nor are the drawn string array, the remaining planted faults and the
-controller's own current in the supply benches.
+that list. The model, its agreement and stretch rows, the controller's
+logic bench, reset test and flow, the gate-level controller in the supply
+benches and the logic fault are not built yet.
+
+Three budgets of this stage stay open with their best figures: the delay
+spread at the amplifier input (0.214 ns by the sizing model against
+0.15 ns, section 3.4), the switch-resistance change from its tt profile
+(0.464 ns at ss_cold against 0.05 ns, since the column switches were
+narrowed for the carry glitch) and the same wiring at every junction of the
+string (section 5). A linearity sample takes about 17 s at tt but 28 s at
+ss_cold (`signoff sim -j 1 signoff/lieda.toml linearity --samples 2` on a
+loaded machine) against the aim of about 20 s, and the CI run took longer
+than its 30-minute aim.
