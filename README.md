@@ -144,7 +144,8 @@ column switch, and they set most of the remaining spread.
 
 A full-scale step (0 to 1023 and back) settles within 1 LSB in the times
 below, from the glitch bench's SEL15 edge (the amplifier's local select
-line) to the last exit from a 1 LSB band around the value 250 ns later.
+line) to the last exit from a 1 LSB band around the value at the end of
+the code's 250 ns hold.
 
 | Corner | Rising (ns) | Falling (ns) |
 |---|---|---|
@@ -261,13 +262,16 @@ resistors).
 | ss_cold | 69.6 | 65.2 |
 
 The 0.15 ns budget for the delay at the amplifier input is not met, after
-three recorded attempts (least-squares sizing at tt with a 2 um floor,
-0.231 ns; with the kit's 0.5 um floor, 0.206 ns; sizing over tt and ss_cold
-together and narrowing the band, 0.201 ns, all on the schematic string).
-The model shows what limits it: without the row lines' 140 fF the spread
-falls from 0.206 to 0.117 ns, so the lines that recharge through the
-string's shared resistance on a column change set it. The amplifier's
-moving load changes it by under 0.003 ns.
+three recorded attempts at tt in the model with the schematic string and
+20 um column switches (least-squares sizing with a 2 um floor, 0.231 ns;
+with a 0.5 um floor, 0.206 ns; sizing over tt and ss_cold together and
+narrowing the band, 0.201 ns). In those runs the model showed what limits
+it: without the row lines' 140 fF the spread fell from 0.206 to 0.117 ns,
+so the lines that recharge through the string's shared resistance on a
+column change set it, while the amplifier's moving load changed it by under
+0.003 ns. With the moving load of 2.31 fF a pair and the longest
+compensation resistor, 8 C R_T is about 0.03 ns, inside its 0.05 ns share
+of the budget.
 
 ## 4. Blocks
 
@@ -340,8 +344,8 @@ Verilator, as two wrapper instances of the same RTL whose output vectors
 stay within the 32 bits that the simulator's shim reads correctly. The
 edges below count rising CLK edges from the first one that samples PD low.
 They follow from the RTL (two synchroniser stages, then 8 and 24 counts
-after bias_en). The sine bench of the first landing's CI run showed amp_en
-at 0.907 us, ten edges after the capture edge at 0.281 us.
+after bias_en). The sine bench of this revision's CI run shows amp_en at
+0.907 us at ss_cold, ten edges after the capture edge at 0.281 us.
 
 | Event | Edge |
 |---|---|
