@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py : figures from the sine and wake bench records
+# measure.py : figures from the bench records
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -12,7 +12,7 @@ import numpy as np
 from . import spectrum, steps, stimulus, waves
 from .glitch_split import EDGE_S as SPLIT_EDGE_S
 
-LSB_V = 0.5 / 1024
+LSB_V = steps.LSB_V
 DELAY_MIN_STEP_LSB = 16   # smaller steps give no usable effective delay
 
 WAKE_DELAY_S = 2e-6       # record starts this long after the PD capture edge

@@ -102,3 +102,31 @@ def test_truncated_glitch_record_fails(tmp_path):
 
 def test_missing_glitch_record_fails(tmp_path):
     assert measure.main(["glitch", str(tmp_path)]) == 1
+
+
+# ==== Glitch split record ===================================================
+
+def test_split_reads_each_core_and_the_string_share(tmp_path):
+    edge = measure.SPLIT_EDGE_S
+    time = np.arange(0, edge + 200e-9, 0.05e-9)
+    after = time >= edge
+    columns = {"v(a_out)": 4 * TAU, "v(b_out)": TAU, "v(xcore_a.buse)": 2 * TAU,
+               "v(xcore_a.buso)": TAU, "v(xcore_b.buse)": TAU, "v(xcore_b.buso)": TAU}
+    table = [time]
+    for tau in columns.values():
+        wave = np.full_like(time, 0.5)
+        wave[after] = 0.5 + LSB - LSB * np.exp(-(time[after] - edge) / tau)
+        wave[~after] = 0.5
+        table.append(wave)
+    (tmp_path / "split.txt").write_text(" time " + " ".join(columns) + "\n" + "\n".join(
+        " ".join(f"{x:.9e}" for x in row) for row in np.column_stack(table)))
+    figures = measure.glitch_split(tmp_path)
+
+    def within_period(tau):
+        return tau * (1 - np.exp(-stimulus.PERIOD / tau)) * 1e9
+
+    assert figures["a_out_area_lsb_ns"] == pytest.approx(within_period(4 * TAU), rel=1e-2)
+    assert figures["b_out_area_lsb_ns"] == pytest.approx(within_period(TAU), rel=1e-2)
+    assert figures["string_share_lsb_ns"] == pytest.approx(
+        within_period(4 * TAU) - within_period(TAU), rel=2e-2)
+    assert measure.main(["split", str(tmp_path / "missing")]) == 1
