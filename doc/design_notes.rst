@@ -286,8 +286,8 @@ decayed to 0.0128 uA, with peaks of 0.015 uA on clock edges.
 ======================================
 
 With every compensation resistor at their mean length of 2.13 um, drawn and
-extracted (make uncompensated-sine), the sine bench reads 65.1 dBc at tt
-and 65.2 dBc at ss_cold, against 70.2 and 69.6 dBc with the sized
+extracted (make uncompensated-sine), the sine bench reads 65.0 dBc at tt
+and 65.1 dBc at ss_cold, against 70.2 and 69.6 dBc with the sized
 resistors in the CI run of this revision. The first landing's sized set,
 whose own figure was worse than equal resistors, gave 67.3 dBc at tt
 against 64.2 dBc with equal ones on the schematic.

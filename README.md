@@ -246,7 +246,7 @@ below (schematic).
 |---|---|---|---|
 | tt, sized | 1.518 | 1.653 | 0.654 |
 | tt, equal | 1.116 | 1.572 | 0.721 |
-| ss_cold, sized | 1.108 | 1.824 | 0.636 |
+| ss_cold, sized | 1.109 | 1.824 | 0.637 |
 | ss_cold, equal | 0.949 | 1.865 | 0.743 |
 
 At the amplifier input the sized set beats the equal one at both corners,
@@ -258,8 +258,8 @@ resistors).
 
 | Corner | Sized (dBc) | Equal resistors (dBc) |
 |---|---|---|
-| tt | 70.2 | 65.1 |
-| ss_cold | 69.6 | 65.2 |
+| tt | 70.2 | 65.0 |
+| ss_cold | 69.6 | 65.1 |
 
 The 0.15 ns budget for the delay at the amplifier input is not met, after
 three recorded attempts at tt in the model with the schematic string and
