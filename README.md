@@ -378,11 +378,9 @@ On a fresh machine these two commands do all the set-up and run the work:
 extraction and string_inl), and `signoff/lieda.toml` the whole macro with
 the extracted string. `.ci/run` installs the system packages, runs both
 commands and prints the open items of `signoff/pending`. The CI run of this
-revision took 1979 s of wall time on 8 cores, above the 30-minute aim, with
-other simulations sharing the machine for part of it. `signoff/lieda.toml`
-spent 1046 s on its rows and 730 s on its two faults, and
-`signoff/lieda_string.toml` about 12 minutes on two cores beside it. The
-macro's run has since been given all 8 cores.
+revision (8242766, whose figures section 3 gives) took 1531 s of wall time
+on 8 cores. `signoff/lieda.toml` spent 889 s on its rows and 440 s on its
+two faults, and `signoff/lieda_string.toml` ran beside it on two cores.
 
 Longer runs are make targets, whose results are given in section 3.
 
@@ -409,5 +407,4 @@ spread at the amplifier input (0.214 ns by the sizing model against
 narrowed for the carry glitch) and the same wiring at every junction of the
 string (section 5). A linearity sample takes about 17 s at tt but 28 s at
 ss_cold (`signoff sim -j 1 signoff/lieda.toml linearity --samples 2` on a
-loaded machine) against the aim of about 20 s, and the CI run took longer
-than its 30-minute aim.
+loaded machine) against the aim of about 20 s.
