@@ -81,8 +81,15 @@ which leaves each line at the tap it last held.
 
 With the default reltol of 1e-3, an operating point of the linearity bench
 left BUSO 0.29 mV from its tap after gmin stepping, and the bench's tap
-check failed it. The linearity deck uses reltol=1e-5 and vntol=1e-8, which
-in a tt trial also cut gmin stepping from 10 points to 3.
+check failed it. The linearity deck uses reltol=1e-5 and vntol=1e-8.
+
+2.5 The model held the amplifier error flat above the last coarse point
+-----------------------------------------------------------------------
+
+The linearity model first held the amplifier's error flat above tap 63,
+and a unit test with a gain error read a false INL at codes 1009 to 1022.
+The model now extends the slope of its last segment there, and code 1023,
+simulated directly in every sample, checks it (top_code_gap_lsb).
 
 3. Amplifier and bias
 =====================
@@ -122,10 +129,9 @@ They now use L = 0.5 um.
 --------------------------------------------------------------
 
 In the first amplifier each fold source carried 65 uA of the 128 uA tail
-current, so stage1 charged at 65 uA into 3.4 pF and OUT fell at 19 V/us at
-tt and 12 V/us at ss_cold. A full-scale fall settled to 1 LSB in 54 ns at
-tt and 73 ns at ss_cold (scratch step runs of the amplifier and bias with
-1 kohm bus sources). Each fold source now carries the whole tail current,
+current, so stage1 charged at 65 uA into 3.4 pF, and falling steps were
+slow (design review R19 read 19 V/us falling at tt and 12 V/us at ss_cold
+in the first landing's sine records). Each fold source now carries the whole tail current,
 the Miller capacitor is one 1.7 pF MIM and the second stage runs at about
 290 uA. The glitch bench's full-scale steps now settle in 24.4 and
 23.5 ns at tt (rising, falling) and 26.6 and 30.1 ns at ss_cold (CI run of
@@ -134,12 +140,11 @@ this revision, extracted string).
 3.6 Slewing fold nodes kicked the cascode bias
 ----------------------------------------------
 
-After the first change a full-scale fall at ss_cold reached 1 mV in 14 ns
-and then drifted back to 2.9 mV, decaying over about 10 ns. The fold nodes,
-which swing by about 0.26 V while the pairs slew, kicked VBN by 120 mV
-through the cascode gates, and VBN recovered through the replica's 21 kohm.
-Four replica units into 5.3 kohm removed the drift in scratch step runs,
-but they lifted the bias block's current to 90 uA at ff_hot, outside the
+After the first change a full-scale fall at ss_cold came within a few
+millivolts and then drifted back before it settled. The fold nodes, which
+swing while the pairs slew, kicked VBN through the cascode gates, and VBN
+recovered slowly through the replica's 21 kohm. Four replica units into
+5.3 kohm removed the drift, but they lifted the bias block's current to 90 uA at ff_hot, outside the
 20 to 80 uA band that the startup bench holds for a running bias. The
 replica now runs two units into 10.6 kohm, which reads 68 uA there, and the
 glitch bench's worst full-scale settling moves from 28.9 to 30.1 ns
@@ -148,11 +153,12 @@ glitch bench's worst full-scale settling moves from 28.9 to 30.1 ns
 3.7 The smaller Miller capacitor cost phase margin at ff_hot
 ------------------------------------------------------------
 
-With one 1.7 pF Miller capacitor the loop bench read 49.4 degrees at ff_hot
-against the 55 degree row. The second stage's 240 um x 0.7 um driver put
-about 2.2 pF of gate on stage1 and held the second pole near 80 MHz. The
-driver is now 240 um x 0.5 um, and the nulling resistor about 950 ohm sets a
-left-half-plane zero, which gives 62 to 74 degrees over the corners.
+With one 1.7 pF Miller capacitor and the second stage's driver widened to
+360 um x 0.7 um, the loop bench fell below the 55 degree row at ff_hot. The
+driver's gate, about 2 pF on stage1, held the second pole too low. The
+driver is now 240 um x 0.5 um, and the nulling resistor of about 950 ohm
+sets a left-half-plane zero, which gives 61.8 to 74.3 degrees over the
+corners (loop bench, CI run of this revision).
 
 4. String and switch banks
 ==========================
@@ -202,20 +208,20 @@ and ff_hot (string_unit, schematic) for 157 uA of reference current at tt.
 4.5 The carry glitch came through the shared string
 ---------------------------------------------------
 
-The 511 to 512 carry moved OUT by up to 26 LSB for a 1 LSB step, 81 LSB ns
-of glitch area at tt in the glitch bench. The glitch_split run steps a core
+The 511 to 512 carry gave 81 LSB ns of glitch area at tt in the glitch
+bench, with 20 um column switches (revision 600e0df). The glitch_split run steps a core
 with the drawn string and a core whose taps are ideal sources behind their
 own compensation resistors through the same carry. At tt the second core
 read 3.1 LSB ns and the first 93 LSB ns, and both buses sagged together by
 about 12 mV for 5 ns. The charge that recharges the row lines at a column
 change and the bus that moves by two taps is drawn through the one string,
 so the sag reaches the bus that holds its tap. The row lines' load is mostly
-the junctions of their eight column switches. Row switches of 10 um made it
-slightly worse (98 LSB ns), column switches of 10 um gave 42 LSB ns and of
-5 um 17 LSB ns, and the sine bench at ss_cold rose from 65.8 to 67.5 and
-68.4 dBc with them (extracted string, sizing of the first landing). The
-column switches are now 5 um, and the glitch bench reads 15.8 LSB ns at tt,
-still above the 12.5 LSB ns budget.
+the junctions of their eight column switches, and narrower column switches
+cut it, while narrower row switches did not help in a trial that was not
+kept. With 5 um column switches the glitch bench read 11.7 to 20.2 LSB ns
+over the corners (revision c112a0e, missing the budget at tt, ss_hot and
+ff_hot). The column switches are now 3.5 um, and the glitch bench reads 6.4
+to 11.8 LSB ns, under the 12.5 LSB ns budget (CI run of this revision).
 
 4.6 Dummy rows fence the li1 of a planted link
 ----------------------------------------------
@@ -240,10 +246,9 @@ them. The sizing floor is now 0.6 um.
 By the sizing model's own figure the sized resistors beat equal ones, but
 in the transistor transient of lieda_core over the test sine the bus delay
 spread is wider with sized than with equal resistors (make delay-report).
-A scratch run of the string and banks alone, without the amplifier, gave
-nearly the same step delays as the whole core, so the spread comes from the
-banks' switching, the charge of note 4.5 that the linear model does not
-hold. The sized set still gives the better SFDR on the sine bench (section
+The spread is taken to come from the banks' switching, the charge of
+note 4.5 that the linear model does not hold, an inference that no bench
+separates yet. The sized set still gives the better SFDR on the sine bench (section
 3 of the README), and the delay budget stays open.
 
 5. Waveforms read
@@ -273,14 +278,12 @@ OUT by at most 0.6 mV, where note 4.5 saw both buses sag by about 12 mV. The wak
 same run wakes the macro within 0.694 to 0.714 us of PD at the pin over the
 corners, and OUT falls by 748 mV when the macro powers down from code 1023.
 
-The figures of the first landing's waveforms, read in its own CI run, were
-these. At tt OUT overshot once to about 0.6 V on enable, and on the wake
-bench it overshot to 0.863 V before settling at 0.748 V for code 1023,
-a glitch of up to 0.35 V into the next stage before READY, which no row
-judges. In a scratch copy of the startup bench at ss_cold the bias current
-rose to 27 uA within 50 ns of EN. In a scratch copy of the sleep bench at
-ff_hot both enables fell three clock edges after PD and the VDD current
-decayed to 0.0128 uA, with peaks of 0.015 uA on clock edges.
+On the wake bench at ss_cold of the same run, OUT leaves 0 V at 0.907 us,
+overshoots to 0.889 V on enable and settles at 0.748 V for code 1023. On
+the second wake-up it leaves 0 V at 8.157 us, overshoots to 0.654 V and
+settles at 0.251 V for code 0. The overshoot on enable, up to 0.4 V into
+the next stage before READY, is judged by no row. Between the two, OUT stays
+within 0.05 mV of 0 V in power-down.
 
 6. Compensation against a plain string
 ======================================
@@ -288,6 +291,4 @@ decayed to 0.0128 uA, with peaks of 0.015 uA on clock edges.
 With every compensation resistor at their mean length of 2.13 um, drawn and
 extracted (make uncompensated-sine), the sine bench reads 65.0 dBc at tt
 and 65.1 dBc at ss_cold, against 70.2 and 69.6 dBc with the sized
-resistors in the CI run of this revision. The first landing's sized set,
-whose own figure was worse than equal resistors, gave 67.3 dBc at tt
-against 64.2 dBc with equal ones on the schematic.
+resistors in the CI run of this revision.
