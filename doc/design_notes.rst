@@ -212,7 +212,7 @@ The 511 to 512 carry gave 81 LSB ns of glitch area at tt in the glitch
 bench, with 20 um column switches (revision 600e0df). The glitch_split run steps a core
 with the drawn string and a core whose taps are ideal sources behind their
 own compensation resistors through the same carry. At tt the second core
-read 3.1 LSB ns and the first 93 LSB ns, and both buses sagged together by
+read 3.1 LSB ns and the first 93 LSB ns (revision b00253f), and both buses sagged together by
 about 12 mV for 5 ns. The charge that recharges the row lines at a column
 change and the bus that moves by two taps is drawn through the one string,
 so the sag reaches the bus that holds its tap. The row lines' load is mostly

@@ -230,8 +230,8 @@ each case now.
        drawn alike.
      - string_inl with rc extraction in the string's own configuration, and
        the planted li1 turn link, which reads over 100 LSB there. The turns
-       use plates of their own, and their extracted resistance differs from
-       an in-row junction's by at most 0.160 ohm, listed as open.
+       use plates of their own, which string_inl takes through the rc
+       extraction, and the unlike wiring is listed as open.
    * - R19
      - The amplifier's settling, not the buses, sets the slow-corner SFDR,
        with slow falling steps from a fold current of half the tail.

@@ -114,11 +114,12 @@ again at code 0, and times both wake-ups from PD crossing VDD/2 at the pin.
 The SFDR of every corner now sits at or within 0.6 dB of the floor of the
 ideal 10-bit staircase, which reads 70.2 dBc through the same code with its
 largest spur at bin 13. The table compares three versions of the macro at each corner.
-The first landing's figures come from its CI run on schematics with five
-segments a unit. The figures before the amplifier rework come from
+The first landing's figures come from its CI run (revision b71739b) on
+schematics with five segments a unit. The figures before the amplifier rework come from
 `signoff sim signoff/lieda.toml sine` at revision 5295c1b (six segments a
 unit, schematic string, the first landing's amplifier, compensation and
-20 um column switches). The delay of a step is its error area over its
+20 um column switches), with this revision's `lieda/measure.py` reading the
+records. The delay of a step is its error area over its
 size, read from the sine record for every step of 16 LSB or more
 (`step_delays.txt` in the run folder), and the spread is the greatest less
 the least over the record.
@@ -196,19 +197,15 @@ is below.
 The split run (`signoff sim signoff/lieda.toml glitch_split`) steps one core
 with the drawn string and one whose taps are ideal sources behind their own
 compensation resistors through the 511 to 512 carry. With 20 um column
-switches the first read 93 LSB ns at tt and the second 3.1 LSB ns, so the
-string's shared recharge of the row lines and the moving bus, not the lines'
-own injection, was the larger part. Narrowing the column switches, whose
-junctions are most of a row line's load, cut it. At tt the split run read
-42 LSB ns with 10 um column switches and 17 LSB ns with 5 um ones, while
-10 um row switches made it worse (98 LSB ns). With the 3.5 um column
-switches of this revision it reads the figures below (`signoff sim
-signoff/lieda.toml glitch_split` at every corner, extracted string). The
-narrower switches move the switch-change figure of section 3.4 the wrong
-way, but the sine bench at ss_cold preferred them (65.8 dBc with 20 um,
-67.5 with 10 um, 68.4 with 5 um and 67.6 with 3.5 um column switches, with
-the compensation of the first landing, in scratch runs), and the sizing
-that followed takes their resistance into account.
+switches (revision b00253f) the first read 93 LSB ns at tt and the second
+3.1 LSB ns, so the string's shared recharge of the row lines and the moving
+bus, not the lines' own injection, was the larger part. Narrowing the
+column switches, whose junctions are most of a row line's load, cut it.
+With the 3.5 um column switches of this revision it reads the figures below (`signoff sim signoff/lieda.toml
+glitch_split` at every corner, extracted string). The narrower switches
+move the switch-change figure of section 3.4 the wrong way, but the sine
+bench meets its rows with them at every corner (section 3.1), and the
+sizing takes their resistance into account.
 
 | Corner | Drawn string (LSB ns) | Ideal taps (LSB ns) | String's share (LSB ns) |
 |---|---|---|---|
@@ -261,17 +258,14 @@ resistors).
 | tt | 70.2 | 65.0 |
 | ss_cold | 69.6 | 65.1 |
 
-The 0.15 ns budget for the delay at the amplifier input is not met, after
-three recorded attempts at tt in the model with the schematic string and
-20 um column switches (least-squares sizing with a 2 um floor, 0.231 ns;
-with a 0.5 um floor, 0.206 ns; sizing over tt and ss_cold together and
-narrowing the band, 0.201 ns). In those runs the model showed what limits
-it: without the row lines' 140 fF the spread fell from 0.206 to 0.117 ns,
-so the lines that recharge through the string's shared resistance on a
-column change set it, while the amplifier's moving load changed it by under
-0.003 ns. With the moving load of 2.31 fF a pair and the longest
-compensation resistor, 8 C R_T is about 0.03 ns, inside its 0.05 ns share
-of the budget.
+The 0.15 ns budget for the delay at the amplifier input is not met. The
+three attempts made while the sizing was reworked, and the mechanism that
+limits it (the row lines that recharge through the string's shared
+resistance on a column change), stand in the open item of
+`signoff/pending`. With the amplifier's moving load of 2.31 fF a pair and
+the longest compensation resistor, 8 C R_T is about 0.03 ns, inside its
+0.05 ns share of the budget (a calculation on the amplifier block run's
+load).
 
 ## 4. Blocks
 
@@ -324,16 +318,15 @@ are given below.
 | Extraction with wire resistance (rc) | done, and string_dc simulates it |
 | string_inl, 20 seeds (LSB) | 0.473 at tt, 0.477 at ss_cold, 0.461 at ss_hot, 0.472 at ff_hot |
 | Planted li1 turn link | caught by string_inl |
+| Planted unit of five segments (macro) | caught by the inl row of `signoff/lieda.toml` |
 
-Magic extracts the string with wire resistance, so the turns reach
-string_inl. A scratch operating point of the rc extraction at tt without
-mismatch read each in-row junction at 0.864 to 0.865 ohm and each turn at
-1.019 to 1.024 ohm, a spread of 0.160 ohm, which by the 14 dR/R_u rule of
-the design review is about 0.045 LSB of INL. A turn cannot take an in-row
-junction's shape in a folded array, because both of its units meet at the
-same end, so the turns keep their plates and the difference stays on the
-open list. The tap lines carry about 15 to 90 fF each in the capacitance
-extraction, which the sizing and every macro bench take.
+Magic extracts the string with wire resistance, so whatever the turns'
+plates add to a junction reaches string_inl, which is met at every corner.
+A turn cannot take an in-row junction's shape in a folded array, because
+both of its units meet at the same end, so the turns keep their plates and
+the difference stays on the open list. The tap nets carry 12.2 to 81.5 fF
+each in the capacitance extraction (`signoff extract signoff/lieda.toml
+lieda_string`), which the sizing and every macro bench take.
 
 ![String array](doc/lieda_string.png)
 
