@@ -209,19 +209,20 @@ and ff_hot (string_unit, schematic) for 157 uA of reference current at tt.
 ---------------------------------------------------
 
 The 511 to 512 carry gave 81 LSB ns of glitch area at tt in the glitch
-bench, with 20 um column switches (revision 600e0df). The glitch_split run steps a core
-with the drawn string and a core whose taps are ideal sources behind their
-own compensation resistors through the same carry. At tt the second core
-read 3.1 LSB ns and the first 93 LSB ns (revision b00253f), and both buses sagged together by
-about 12 mV for 5 ns. The charge that recharges the row lines at a column
-change and the bus that moves by two taps is drawn through the one string,
-so the sag reaches the bus that holds its tap. The row lines' load is mostly
-the junctions of their eight column switches, and narrower column switches
-cut it, while narrower row switches did not help in a trial that was not
-kept. With 5 um column switches the glitch bench read 11.7 to 20.2 LSB ns
-over the corners (revision c112a0e, missing the budget at tt, ss_hot and
-ff_hot). The column switches are now 3.5 um, and the glitch bench reads 6.4
-to 11.8 LSB ns, under the 12.5 LSB ns budget (CI run of this revision).
+bench, with 20 um column switches (revision 600e0df). The glitch_split run
+steps a core with the drawn string and a core whose taps are ideal sources
+behind their own compensation resistors through the same carry. At tt the
+second core read 3.1 LSB ns and the first 93 LSB ns (revision b00253f), and
+both buses sagged together by about 12 mV for 5 ns. The charge that
+recharges the row lines at a column change and the bus that moves by two
+taps is drawn through the one string, so the sag reaches the bus that holds
+its tap. The row lines' load is mostly the junctions of their eight column
+switches, and narrower column switches cut it, while narrower row switches
+did not help in a trial that was not kept. With 5 um column switches the
+glitch bench read 11.7 to 20.2 LSB ns over the corners (revision c112a0e,
+missing the budget at tt, ss_hot and ff_hot). The column switches are now
+3.5 um, and the glitch bench reads 6.4 to 11.8 LSB ns, under the 12.5 LSB ns
+budget (CI run of this revision).
 
 4.6 Dummy rows fence the li1 of a planted link
 ----------------------------------------------
