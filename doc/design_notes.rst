@@ -213,7 +213,7 @@ bench, with 20 um column switches (revision 600e0df). The glitch_split run
 steps a core with the drawn string and a core whose taps are ideal sources
 behind their own compensation resistors through the same carry. At tt the
 second core read 3.1 LSB ns and the first 93 LSB ns (revision b00253f), and
-both buses sagged together by about 12 mV for 5 ns. The charge that
+in the first core both buses sagged together after the edge. The charge that
 recharges the row lines at a column change and the bus that moves by two
 taps is drawn through the one string, so the sag reaches the bus that holds
 its tap. The row lines' load is mostly the junctions of their eight column
@@ -275,7 +275,7 @@ reaching 1 LSB after 30.1 ns and a full-scale rise after 26.6 ns, each a
 slewed ramp that approaches its final value from one side. While OUT slews,
 the selected bus is pulled up to 9.6 mV off its tap on the rise and 2.7 mV
 on the fall. At the 511 to 512 carry BUSE now moves by at most 1.2 mV and
-OUT by at most 0.6 mV, where note 4.5 saw both buses sag by about 12 mV. The wake bench of the
+OUT by at most 0.6 mV. The wake bench of the
 same run wakes the macro within 0.694 to 0.714 us of PD at the pin over the
 corners, and OUT falls by 748 mV when the macro powers down from code 1023.
 
