@@ -2,26 +2,6 @@
 // lieda_ctrl.sv : code register, switch decode and wake-up sequencer
 // ----------------------------------------------------------------------------
 
-// ==== Clock gate ============================================================
-
-module lieda_clock_gate (
-    input  logic clk,
-    input  logic enable,
-    output logic gated_clk
-);
-
-    logic enable_latched;
-
-    always_latch
-        if (!clk)
-            enable_latched = enable;
-
-    assign gated_clk = clk & enable_latched;
-
-endmodule
-
-// ==== Controller ============================================================
-
 module lieda_ctrl #(
     parameter int AMP_DELAY   = 8,    // 0.5 us of bias settling at 16 MHz
     parameter int READY_DELAY = 24    // amplifier slew and settle, with margin
@@ -85,35 +65,38 @@ module lieda_ctrl #(
 
     localparam logic [LINE_BITS-1:0] LINES_AT_RESET = decode(10'd0);
 
+    // ==== Clock gate ========================================================
+
+    // In power-down only the gate's latch sees CLK. PD drives the enable
+    // directly, so the synchroniser runs on the gated clock and the gate
+    // opens on PD release. After PD the gate stays open until the
+    // synchroniser and the sequencer have cleared, because closing it on the
+    // synchronised PD alone would freeze the enables high. It is open in
+    // reset too, so that every register takes its reset value on a clock
+    // edge in a simulator that sees no reset edge.
+    logic [COUNT_BITS-1:0] count;
+    logic                  wake_meta, wake_sync;
+    logic                  asleep;
+    logic                  gated_clk;
+
+    assign asleep = !wake_meta && !wake_sync && !bias_en && !amp_en && !ready
+                    && count == '0;
+
+    lieda_clock_gate gate (
+        .clk       (clk),
+        .enable    (!pd || !asleep || !rst_n),
+        .gated_clk (gated_clk)
+    );
+
     // ==== PD synchroniser ===================================================
 
     // Synchronised as a wake request, so the all-zero start of a two-state
     // simulator without a reset edge is the sleep state.
-    logic wake_meta, wake_sync;
-
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n)
             {wake_sync, wake_meta} <= 2'b00;
         else
             {wake_sync, wake_meta} <= {wake_meta, !pd};
-
-    // ==== Clock gate ========================================================
-
-    // The gate stays open after PD until the sequencer has cleared itself,
-    // because closing it on the synchronised PD alone would freeze the
-    // enables high. It is open in reset too, so that every register takes
-    // its reset value on a clock edge in a simulator that sees no reset edge.
-    logic [COUNT_BITS-1:0] count;
-    logic                  asleep;
-    logic                  gated_clk;
-
-    assign asleep = !wake_sync && !bias_en && !amp_en && !ready && count == '0;
-
-    lieda_clock_gate gate (
-        .clk       (clk),
-        .enable    (!asleep || !rst_n),
-        .gated_clk (gated_clk)
-    );
 
     // ==== Wake-up sequencer =================================================
 
