@@ -33,7 +33,7 @@ build/stimulus/%.spice: lieda/stimulus.py lieda/spectrum.py | venv
 include $(sort $(wildcard mk/*.mk))
 
 # ==== Top-level targets ======================================================
-all: venv stimulus ctrl
+all: venv stimulus ctrl gates
 
 test: all
 	$(PYTHON) -m pytest -q tests
