@@ -33,8 +33,9 @@ reviews' own estimates by calculation, not runs of this project.
      - The bus check in every operating-point deck (loop, noise), which fails
        unless each bus reaches exactly one tap, and the loop bench at code
        1023, and the linearity bench, which checks every point's taps and
-       holds code 1023 against its model. The logic bench against a
-       separate tap map is not built yet.
+       holds code 1023 against its model. The logic bench, which checks
+       codes 1008 to 1023 against a tap map of its own and TOP at every
+       code.
    * - R2
      - The mutual string resistance between adjacent taps adds a
        code-dependent delay that no per-tap resistor cancels, 51 dBc at
@@ -141,8 +142,9 @@ Each was checked by the shortest run that shows it, as the table states.
      - The row sleep_after_activity, which requires OUT to fall by 0.7 V
        once the macro powers down after converting at code 1023, the wake
        bench's second wake-up at code 0 after that power-down, and the sleep
-       bench, entered from conversion. The logic bench's second wake-up and
-       PD pulse during wake-up are not built yet.
+       bench, entered from conversion. The logic bench's second wake-up
+       after conversion and its PD pulses during wake-up, checked edge by
+       edge.
    * - S3
      - A bias that never starts after a supply ramp reads near 0 us in a
        bench that times the current to its own final value.
@@ -208,7 +210,9 @@ each case now.
        once the synthesised controller enters the sleep bench.
      - High
      - Only the clock-gate latch sees CLK in power-down.
-     - Not yet. It comes with the synthesised controller.
+     - The logic bench, which fails on any gated clock edge in power-down
+       once the sequencer has cleared. The current itself comes with the
+       synthesised controller.
    * - R16
      - A unit missing one segment gives about 0.2 LSB of DNL, which the DNL
        row passes.

@@ -347,14 +347,33 @@ after bias_en). The sine bench of this revision's CI run shows amp_en at
 | READY rises | 26 |
 | Switch lines follow D | one edge after D is sampled, with D changed at the falling edge |
 
-On PD assertion the clock gate stays open until the count, both enables and
-READY are clear, and then stops every register but the synchroniser. The
-switch lines hold their code in power-down.
+On PD assertion the clock gate stays open until the synchroniser, the
+count, both enables and READY are clear, which takes the capture edge and
+two more, and then stops every register, the synchroniser included. The switch lines hold
+their code in power-down.
+
+The logic bench (`make logic-bench`, the command bench logic) checks the
+RTL in Verilator against a serpentine tap map and a cycle model of its own,
+written apart from the RTL's decode. It runs all 1024 codes three times
+(ascending, descending and shuffled) and checks every switch line, the
+two-edge latency, SEL and the path to tap 64 at each code. It times the
+enables edge by edge through two wake-ups around a power-down after
+conversion, PD pulses during wake-up, short PD pulses while asleep and
+resets in mid-sequence. It fails on a line that moves in power-down or away
+from a rising CLK edge, and on any gated clock edge once the gate should be
+shut. A reset test in Icarus reads the same RTL and tests each of the 44
+output bits for X or Z in reset and after it, once with a reset edge and no
+clock, and once with reset low from the start and the clock running.
+
+Both figures read zero on the RTL of this revision (`signoff sim
+signoff/lieda.toml logic --corner tt`). With the planted fault that drops
+the odd-row flip applied to a copy (`make logic`, then `make -s
+logic-bench`), the bench counts 4016 failures.
 
 ## 7. Building, testing and sign-off
 
-The project needs ngspice 45 with d_cosim and vlnggen, Verilator, the
-SKY130 PDK in `$PDK_ROOT`, Magic, netgen, KLayout with its Python module
+The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus
+Verilog 13 (`iverilog` on the path), the SKY130 PDK in `$PDK_ROOT`, Magic, netgen, KLayout with its Python module
 (`$PYTHON_EXE`, else `python3`), make, g++, patch and python3 with venv
 (and rsync for `make uncompensated-sine`). The Python packages (numpy,
 scipy, matplotlib, pytest) are installed by make into `build/venv`.
@@ -390,8 +409,8 @@ Longer runs are make targets, whose results are given in section 3.
 Every row of the specification that is not met or not built yet, and every
 missed budget, stands in `signoff/pending` with its reason, and CI prints
 that list. The model, its agreement and stretch rows, the controller's
-logic bench, reset test and flow, the gate-level controller in the supply
-benches and the logic fault are not built yet.
+flow and the gate-level controller in the supply benches are not built
+yet.
 
 Three budgets of this stage stay open with their best figures: the delay
 spread at the amplifier input (0.214 ns by the sizing model against
