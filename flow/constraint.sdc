@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# constraint.sdc : controller clock, pins and switch-line window
+# ----------------------------------------------------------------------------
+
+# ==== Clock ==================================================================
+
+set period 62.5
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+set_clock_transition 0.2 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+# ==== Derate =================================================================
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ==== Inputs =================================================================
+
+# D changes at the falling edge of CLK through 100 ohm with 200 ps edges
+set_input_transition 0.2 [all_inputs]
+set_input_delay -clock clk -clock_fall -max 0.3 [get_ports {d[*]}]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports {d[*]}]
+
+# PD and RST_N are asynchronous. PD enables the clock gate directly and
+# enters the synchroniser, RST_N clears every register. Both keep a bound
+# on their delay and no hold check.
+set_max_delay 5.0 -from [get_ports {pd rst_n}]
+set_false_path -hold -from [get_ports {pd rst_n}]
+
+# ==== Outputs ================================================================
+
+# Every output drives a line driver of the analog core, a few fF of gate
+set_load 0.005 [all_outputs]
+
+# Output budgets count from the registers' mean clock arrival, so that the
+# same numbers hold on the ideal clock and on the built tree.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# The enables and READY only need to arrive within half a period
+set flags [get_ports {bias_en amp_en ready}]
+set_output_delay {*}$outside -max [expr {$period / 2}] $flags
+
+# ==== Switch-line window =====================================================
+
+# Every switch line must arrive within line_late of the mean clock arrival at
+# the slow corner, which pulls the late lines in. Tighter bounds leave setup
+# misses that sizing can't close, because the spread left is the rise and
+# fall difference of the line's own register and port buffer.
+set line_late   1.22
+set uncertainty 0.1
+set lines [get_ports {col[*] rowe[*] rowo[*] top sel[*]}]
+set_output_delay {*}$outside -max [expr {$period - $uncertainty - $line_late}] $lines
+
+# No output may change before the mean clock arrival
+set_output_delay {*}$outside -min 0.0 [all_outputs]

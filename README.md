@@ -383,6 +383,8 @@ Longer runs are make targets, whose results are given in section 3.
 | `make delay-report` | the sizing model's delays at tt and ss_cold, then a transient of lieda_core over the test sine with sized and with equal resistors |
 | `make uncompensated-sine` | the sine bench at tt and ss_cold with every compensation resistor at the mean length, drawn and extracted |
 | `make linearity-check` | the assembled 1024-code transfer against direct operating points of 64 codes |
+| `make flow` | the controller through the stock OpenROAD flow into `build/flow`, timed at the slow and fast views, with each line's slow arrival in `arrivals.txt` |
+| `make skew-sine` | the sine bench at ss_cold with each switch line at its routed rise and fall delay from `make flow` |
 | `make plots`, `make layout-png` | the figures in `doc/` from the last sign-off run and the layout |
 
 ## 8. Open items
