@@ -3,14 +3,14 @@
 # ----------------------------------------------------------------------------
 
 # Outputs on the top edge, toward the analog core
-set lines {}
+set outputs {}
 foreach bus {col rowe rowo} {
-    for {set bit 0} {$bit < 8} {incr bit} { lappend lines "${bus}\[$bit\]" }
+    for {set bit 0} {$bit < 8} {incr bit} { lappend outputs "${bus}\[$bit\]" }
 }
-lappend lines top
-for {set bit 0} {$bit < 16} {incr bit} { lappend lines "sel\[$bit\]" }
-lappend lines bias_en amp_en ready
-set_io_pin_constraint -pin_names $lines -region top:* -group -order
+lappend outputs top
+for {set bit 0} {$bit < 16} {incr bit} { lappend outputs "sel\[$bit\]" }
+lappend outputs bias_en amp_en ready
+set_io_pin_constraint -pin_names $outputs -region top:* -group -order
 
 # Inputs below
 set_io_pin_constraint -direction input -region bottom:*
