@@ -67,12 +67,13 @@ Clamp_en   AMP_EN   VSS  20f
 Clready    READY    VSS  20f
 
 * ==== Current ==============================================================
-* Same timing as the sleep bench: PD rises after 48 updates of the test sine,
-* and the mean is taken over 16 clock periods from 2 us later, with D
-* toggling. The awake mean covers 16 periods of conversion.
-.param tclk=62.5n tsleep={52.5*tclk}
-.tran 0.2n 6.4u 0 1n
-.meas tran supply_a avg i(vdd) from={tsleep+2u} to={tsleep+3u}
-.meas tran awake_a  avg i(vdd) from=2u to=3u
+* Same timing as the sleep bench: PD rises 16 updates after release, and
+* the mean is taken over 16 clock periods from 1 us later, with D toggling.
+* The awake mean covers 8 periods of conversion before PD rises.
+.options klu
+.param tclk=62.5n tsleep={20.5*tclk}
+.tran 0.2n 3.4u 0 1n
+.meas tran supply_a avg i(vdd) from={tsleep+1u} to={tsleep+2u}
+.meas tran awake_a  avg i(vdd) from={12*tclk} to={20*tclk}
 .meas tran supply_ua param='-supply_a*1e6'
 .meas tran awake_ua  param='-awake_a*1e6'

@@ -44,6 +44,46 @@ also keeps its state in static memory, so a deck can hold only one lieda.
 The wake bench therefore wakes one macro twice (code 1023, then code 0)
 instead of holding two macros.
 
+1.4 The synchroniser ran on the free clock in power-down
+-------------------------------------------------------
+
+The first controller synchronised PD on CLK, so in power-down the two
+synchroniser flops, the gate's latch and its AND gate saw every edge, which
+the kit's ff_100C_1v95 Liberty puts near 1.1 uA at ff_hot on top of about
+0.7 uA of leakage. PD now drives the gate's enable directly and the
+synchroniser runs on the gated clock, so only the latch sees CLK. The gate
+stays open while the first synchroniser stage is set, because a PD pulse
+shorter than a period could otherwise leave it set with the gate closed.
+The synthesised controller alone draws 0.70 uA at ff_hot in power-down
+with D toggling, and 45.7 uA while converting (``signoff sim
+signoff/lieda.toml ctrl_sleep --corner ff_hot``, kit-cell transistors).
+
+1.5 The kit cells made the supply benches slow
+----------------------------------------------
+
+The synthesised controller is 189 cells with 2738 transistors, three times
+the analog core's count. The kit's models carry their bins inside each
+device's subcircuit, so ngspice spent about three minutes expanding the
+controller before the first time point, and about 13 ms for each Newton
+iteration of it. The first active bench with the kit-cell controller, a
+4.4 us transient, had not finished after 30 minutes. The active bench now
+averages 16 updates from the second update after READY, the sleep bench
+powers down 16 updates after release instead of 48, and both decks take
+the KLU solver, which cut the controller's analysis time by a quarter in a
+0.6 us trial.
+
+1.6 Set flops and inverted lines skewed the switch lines
+--------------------------------------------------------
+
+The switch lines that reset to one (the taps of code 0) came from dfstp_1
+flops, whose clock-to-Q rise at the slow view is 0.5 ns later than the
+dfrtp_1 of the other lines, or, with set flops excluded, through an
+inverter after a reset flop. Every line now resets to zero, so each leaves
+a dfrtp_1 directly. No tap reaches a bus from reset until the first gated
+edge of a wake-up, eight edges before amp_en. The rise and fall difference
+of dfrtp_1 and the port buffer still spreads the lines over 0.256 ns at the
+slow view, which is listed as open.
+
 2. Benches
 ==========
 

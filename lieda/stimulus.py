@@ -13,6 +13,7 @@ EDGE = 200e-12         # pin edges at the macro
 SOURCE_OHMS = 100      # pin driver resistance
 RESET_LOW = 2          # reset released at this falling edge
 PD_RELEASE = 4         # PD falls at this falling edge, captured half a period later
+SLEEP_AFTER = 16       # sleep bench: updates before PD rises again
 WAKE_SLEEP = 104       # wake bench: PD rises again at this falling edge
 WAKE_CODE_ZERO = 110   # code 1023 becomes 0 here, in power-down
 WAKE_AGAIN = 120       # and PD falls again here
@@ -61,9 +62,9 @@ def bench_sources(bench, stop):
 
     pd_levels, pd_times = [0], [falling[PD_RELEASE - 1]]
     if bench == "sleep":
-        # Power down again after 48 updates of the test sine
+        # Power down again once bias and amplifier have run
         pd_levels.append(1)
-        pd_times.append(falling[PD_RELEASE + 48 - 1])
+        pd_times.append(falling[PD_RELEASE + SLEEP_AFTER - 1])
     if bench == "wake":
         # Second wake-up at code 0, once OUT has been pulled down
         pd_levels += [1, 0]
@@ -91,7 +92,7 @@ def bench_sources(bench, stop):
     return "".join(lines)
 
 
-BENCHES = {"sine": 10.6e-6, "active": 4.6e-6, "sleep": 7.2e-6, "wake": 13.8e-6, "glitch": 4.8e-6}
+BENCHES = {"sine": 10.6e-6, "active": 3.2e-6, "sleep": 3.6e-6, "wake": 13.8e-6, "glitch": 4.8e-6}
 
 
 def main(argv=None):

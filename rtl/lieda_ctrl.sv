@@ -63,7 +63,10 @@ module lieda_ctrl #(
         return {columns, even_rows, odd_rows, top_tap, select};
     endfunction
 
-    localparam logic [LINE_BITS-1:0] LINES_AT_RESET = decode(10'd0);
+    // Every line resets to zero, so that each leaves a reset flop with no
+    // inverter behind it and all lines rise alike. No tap reaches a bus until
+    // the first gated edge of a wake-up, while the amplifier is still off.
+    localparam logic [LINE_BITS-1:0] LINES_AT_RESET = '0;
 
     // ==== Clock gate ========================================================
 

@@ -82,7 +82,7 @@ module lieda_ctrl_tb;
     function automatic void model_reset();
         low_run     = '{0, 0, 0};
         code_model  = '0;
-        lines_model = lines_for(10'd0);
+        lines_model = '0;
     endfunction
 
     function automatic void model_edge();
@@ -146,7 +146,7 @@ module lieda_ctrl_tb;
         rst_n      = 1'b0;
         model_reset();
         #1;
-        check(lines == lines_for(10'd0) && !bias_en && !amp_en && !ready,
+        check(lines == '0 && !bias_en && !amp_en && !ready,
               $sformatf("in reset: %s, enables %b%b%b", show(lines), bias_en, amp_en, ready));
     endtask
 
