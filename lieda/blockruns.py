@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from .kit import REFN_V, REFP_V, deck_header
-from .ngspice import Simulation, SimulationError, parse_figures
+from .ngspice import SimulationError, parse_figures, run_pool
 
 ROOT = Path(__file__).resolve().parents[1]
+STRING_NETLIST = ROOT / "spice" / "lieda_string.spice"
 TAPSEL_NETLIST = ROOT / "spice" / "lieda_tapsel.spice"
 TAPSEL_BENCH = ROOT / "benches" / "tapsel_ron.sp"
 AMP_NETLIST = ROOT / "spice" / "lieda_amp.spice"
@@ -22,6 +23,30 @@ SWEEP_MV = list(range(250, 751, 25))
 
 class BlockRunError(SimulationError):
     pass
+
+
+# ==== Deck set-up ===========================================================
+
+@dataclass(frozen=True)
+class Setup:
+    """Models, corner and leaf cells of a block run's deck."""
+    header: tuple
+    cells: tuple
+
+    @classmethod
+    def from_kit(cls, corner, string=STRING_NETLIST):
+        """The kit's corner section and the schematics in spice/, the string from string."""
+        paths = (string, TAPSEL_NETLIST, AMP_NETLIST, BIAS_NETLIST)
+        cells = tuple(f'.include "{path}"' for path in paths)
+        return cls(tuple(deck_header(corner, "")[1:]), cells)
+
+    @classmethod
+    def from_signoff(cls, header, netlist):
+        """The header and cell netlist that signoff hands a command bench."""
+        return cls((f".include {header}",), (f".include {netlist}",))
+
+    def deck(self, title, cells=True):
+        return [title, *self.header, *(self.cells if cells else ())]
 
 
 # ==== res_high_po ===========================================================
@@ -56,8 +81,8 @@ class ResistorModel:
         return self.table[key]
 
 
-def resistor_deck(corner, widths):
-    lines = deck_header(corner, "res_high_po at the corner")
+def resistor_deck(setup, widths):
+    lines = setup.deck("res_high_po at the corner", cells=False)
     control = [".control", "op"]
     index = 0
     for width in widths:
@@ -102,15 +127,14 @@ TAPSEL_CAPACITANCES = ["cbus_off_ff", "ctap_off_ff", "cbus_row_ff", "cbus_path_f
 TAPSEL_CURVES = ["ron_even", "rcol_even", "ron_odd", "rcol_odd", "ron_top", "rtop_tap"]
 
 
-def tapsel_deck(corner):
+def tapsel_deck(setup):
     try:
         bench = TAPSEL_BENCH.read_text().splitlines()
     except OSError as err:
         raise BlockRunError(f"cannot read {TAPSEL_BENCH}: {err}") from err
     if not bench:
         raise BlockRunError(f"{TAPSEL_BENCH} is empty")
-    lines = deck_header(corner, bench[0]) + [f'.include "{TAPSEL_NETLIST}"'] + bench[1:]
-    return "\n".join(lines) + "\n"
+    return "\n".join(setup.deck(bench[0]) + bench[1:]) + "\n"
 
 
 def tapsel_expected():
@@ -171,18 +195,23 @@ AMP_BUSO_V = REFN_V + (REFP_V - REFN_V) * 33 / 64
 AMP_PROBE_HZ = 1e6
 
 
-def amp_load_deck(corner):
-    """One follower for each count of pairs on BUSO, both buses driven by one common AC step.
+# The load moves linearly with the pairs, since each pair's switch gates
+# leave one bus for the other, so two followers give every count. Seventeen
+# followers in one deck took 126 s at tt against 3 s for two.
+LOAD_COUNTS = (0, PAIRS)
+
+
+def amp_load_deck(setup):
+    """One follower for each end count of pairs on BUSO, both buses driven by one common AC step.
 
     A coarse step moves both buses by nearly the same amount, so the charge
     that a bus draws is read with the other bus and the follower moving too.
     The gate-source charge that the follower bootstraps is left out that way.
     """
-    lines = deck_header(corner, "lieda_amp bus load against pairs on each bus")
-    lines += [f'.include "{AMP_NETLIST}"', f'.include "{BIAS_NETLIST}"', "",
-              "VDD vdd 0 {vdd}", "VEN en 0 {vdd}",
+    lines = setup.deck("lieda_amp bus load against pairs on each bus")
+    lines += ["", "VDD vdd 0 {vdd}", "VEN en 0 {vdd}",
               "xbias vdd 0 en vbp vbn lieda_bias", ""]
-    for count in range(PAIRS + 1):
+    for count in LOAD_COUNTS:
         sel = " ".join("vdd" if i < count else "0" for i in range(PAIRS))
         lines += [f"* {count} pairs on BUSO",
                   f"VE{count} be{count} 0 dc {AMP_BUSE_V:.6f} ac 1",
@@ -190,7 +219,7 @@ def amp_load_deck(corner):
                   f"xamp{count} vdd 0 be{count} bo{count} {sel} out{count} out{count} vbp vbn en lieda_amp",
                   f"CL{count} out{count} 0 2p"]
     control = [".control", f"ac lin 1 {AMP_PROBE_HZ:g} {AMP_PROBE_HZ:g}", f"let w = 2 * pi * {AMP_PROBE_HZ:g}"]
-    for count in range(PAIRS + 1):
+    for count in LOAD_COUNTS:
         control += [f"let x = -1e15 * imag(i(VE{count})) / w", f'echo "buse_{count}_ff = $&x"',
                     f"let x = -1e15 * imag(i(VO{count})) / w", f'echo "buso_{count}_ff = $&x"',
                     f"let x = real(v(out{count}))", f'echo "gain_{count} = $&x"']
@@ -198,7 +227,7 @@ def amp_load_deck(corner):
 
 
 def amp_load_expected():
-    return [f"{name}_{count}{unit}" for count in range(PAIRS + 1)
+    return [f"{name}_{count}{unit}" for count in LOAD_COUNTS
             for name, unit in (("buse", "_ff"), ("buso", "_ff"), ("gain", ""))]
 
 
@@ -210,9 +239,14 @@ class AmpLoad:
 
     @classmethod
     def from_figures(cls, figures):
-        buse = np.array([figures[f"buse_{n}_ff"] for n in range(PAIRS + 1)]) * 1e-15
-        buso = np.array([figures[f"buso_{n}_ff"] for n in range(PAIRS + 1)]) * 1e-15
-        gains = [figures[f"gain_{n}"] for n in range(PAIRS + 1)]
+        counts = np.arange(PAIRS + 1)
+
+        def line(name):
+            ends = [figures[f"{name}_{n}_ff"] * 1e-15 for n in LOAD_COUNTS]
+            return np.interp(counts, LOAD_COUNTS, ends)
+
+        buse, buso = line("buse"), line("buso")
+        gains = [figures[f"gain_{n}"] for n in LOAD_COUNTS]
         if any(abs(g - 1) > 0.05 for g in gains):
             raise BlockRunError(f"amplifier load run: a follower does not follow, gains {gains}")
         if np.any(buse <= 0) or np.any(buso <= 0):
@@ -247,32 +281,32 @@ def stored_figures(deck, folder, name, expected):
         return None
 
 
+def network_plans(setup, suffix, widths):
+    """(deck, name, expected) of the resistor, switch-bank and amplifier-load runs."""
+    return [(resistor_deck(setup, widths), f"resistors_{suffix}", resistor_expected(widths)),
+            (tapsel_deck(setup), f"tapsel_{suffix}", tapsel_expected()),
+            (amp_load_deck(setup), f"amp_load_{suffix}", amp_load_expected())]
+
+
+def network_parts(figures, suffix, widths):
+    """Resistor model, switch banks and amplifier load from the runs' figures."""
+    return (resistor_model(figures[f"resistors_{suffix}"], widths),
+            Tapsel.from_figures(figures[f"tapsel_{suffix}"]),
+            AmpLoad.from_figures(figures[f"amp_load_{suffix}"]))
+
+
 def characterise(corner, corner_name, widths, folder, reference=None):
     """Resistor model, switch banks and amplifier load at a corner; at most two runs at once.
 
     reference, a second corner, adds that corner's switch-bank run. A run
     whose deck is unchanged since the last call in folder is read, not rerun.
     """
-    plans = [(resistor_deck(corner, widths), f"resistors_{corner_name}", resistor_expected(widths)),
-             (tapsel_deck(corner), f"tapsel_{corner_name}", tapsel_expected()),
-             (amp_load_deck(corner), f"amp_load_{corner_name}", amp_load_expected())]
+    plans = network_plans(Setup.from_kit(corner), corner_name, widths)
     if reference is not None:
-        plans.append((tapsel_deck(reference), "tapsel_reference", tapsel_expected()))
-    figures = [stored_figures(deck, folder, name, expected) for deck, name, expected in plans]
-    todo = [i for i, found in enumerate(figures) if found is None]
-    for first in range(0, len(todo), 2):
-        runs = []
-        try:
-            for i in todo[first:first + 2]:
-                deck, name, _ = plans[i]
-                runs.append((i, Simulation(deck, folder, name)))
-            for i, run in runs:
-                figures[i] = run.figures(plans[i][2])
-        finally:
-            for _, run in runs:
-                run.stop()
-    resistors = resistor_model(figures[0], widths)
-    tapsel = Tapsel.from_figures(figures[1])
-    amp = AmpLoad.from_figures(figures[2])
-    tapsel_reference = Tapsel.from_figures(figures[3]) if reference is not None else None
+        plans.append((tapsel_deck(Setup.from_kit(reference)), "tapsel_reference", tapsel_expected()))
+    figures = {name: stored_figures(deck, folder, name, expected) for deck, name, expected in plans}
+    figures.update(run_pool([(deck, folder, name, expected) for deck, name, expected in plans
+                             if figures[name] is None]))
+    resistors, tapsel, amp = network_parts(figures, corner_name, widths)
+    tapsel_reference = Tapsel.from_figures(figures["tapsel_reference"]) if reference is not None else None
     return resistors, tapsel, amp, tapsel_reference

@@ -16,6 +16,12 @@ REFP_V = 0.75
 REFN_V = 0.25
 REF_SOURCE_OHM = 10.0
 
+# Mismatch figures of the kit's documentation: res_high_po body and head as
+# relative sigma times sqrt(w l) and sqrt(w) in um, and pfet_01v8 A_VT.
+RES_BODY_MISMATCH_UM = 2.06e-2
+RES_HEAD_MISMATCH_UM = 6.3e-2
+PFET_01V8_AVT_V_UM = 5.9e-3
+
 
 class KitError(SimulationError):
     pass

@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -71,3 +72,33 @@ def parse_figures(text, expected, name):
     if bad:
         raise SimulationError(f"{name}: figures not finite: {bad[:5]}")
     return {figure: figures[figure] for figure in expected}
+
+
+# ==== Pool ==================================================================
+
+POLL_S = 0.2
+
+
+def run_pool(jobs, slots=2):
+    """Run (deck, folder, name, expected) jobs, at most slots at a time; figures by name.
+
+    Jobs start in the order given. The first failure stops every run still
+    going and is raised.
+    """
+    waiting = list(jobs)
+    running = []
+    figures = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < slots:
+                deck, folder, name, expected = waiting.pop(0)
+                running.append((Simulation(deck, folder, name), expected))
+            time.sleep(POLL_S)
+            for entry in [entry for entry in running if entry[0].process.poll() is not None]:
+                running.remove(entry)
+                simulation, expected = entry
+                figures[simulation.name] = simulation.figures(expected)
+    finally:
+        for simulation, _ in running:
+            simulation.stop()
+    return figures

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import linearity, linearity_bench, measure, spectrum, waves  # noqa: E402
+from . import agreement, linearity, linearity_bench, measure, spectrum, waves  # noqa: E402
 
 
 def sine_figure(folder, output, title):
@@ -39,6 +39,42 @@ def sine_figure(folder, output, title):
     lower.set_title(f"SFDR {spectrum.sfdr_dbc(samples):.1f} dBc over the shaded record")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
+
+
+def transistor_samples(folder):
+    """The transistor sine's record, resampled as its bench reads it."""
+    clock = waves.log_values(folder / "run.log", ["capture_s", "period_s"])
+    wave = waves.read_wrdata(folder / "sine.txt", ["v(out)"])
+    start = measure.record_start(clock["capture_s"], clock["period_s"])
+    return spectrum.resample(wave["time"], wave["v(out)"], start, clock["period_s"])
+
+
+def spectrum_panel(axis, samples, label):
+    magnitude = np.abs(np.fft.rfft(samples))
+    level = 20 * np.log10(np.maximum(magnitude, 1e-12) / magnitude[spectrum.CYCLES])
+    bins = np.arange(1, spectrum.SPUR_BINS + 1)
+    axis.stem(bins, level[bins], bottom=-110, basefmt=" ", markerfmt=".")
+    axis.set_ylim(-110, 5)
+    axis.set_title(f"{label}: SFDR {spectrum.sfdr_dbc(samples):.1f} dBc", fontsize=9)
+    axis.set_ylabel("dBc")
+
+
+def agreement_figure(folders, output, title):
+    """Output spectra of the model and of the transistors, one row for each agreement run folder."""
+    folders = [Path(folder) for folder in folders]
+    if not folders:
+        raise ValueError("no agreement run folders given")
+    figure, axes = plt.subplots(len(folders), 2, figsize=(8, 2.3 * len(folders) + 0.6),
+                                sharex=True, squeeze=False)
+    for row, folder in zip(axes, folders):
+        run = f"{folder.parent.name}, {folder.name}"
+        spectrum_panel(row[0], agreement.read_record(folder / agreement.MODEL_FILE), f"model, {run}")
+        spectrum_panel(row[1], transistor_samples(folder / agreement.SINE_FOLDER), f"transistors, {run}")
+    for axis in axes[-1]:
+        axis.set_xlabel("bin (carrier at 7, 875 kHz)")
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=72)
 
 
 def linearity_figure(folders, output, title):
@@ -77,10 +113,16 @@ def main(argv=None):
     line.add_argument("folders", nargs="+", help="linearity run folders, each holding transfer.txt")
     line.add_argument("output")
     line.add_argument("--title", default="Endpoint-fit INL and DNL")
+    model = figures.add_parser("agreement", help="model and transistor spectra of the test sine")
+    model.add_argument("folders", nargs="+", help="agreement run folders, each holding model.txt and sine/")
+    model.add_argument("output")
+    model.add_argument("--title", default="Test sine, model against transistors")
     args = parser.parse_args(argv)
 
     if args.figure == "sine":
         sine_figure(args.folder, args.output, args.title)
+    elif args.figure == "agreement":
+        agreement_figure(args.folders, args.output, args.title)
     else:
         folder = linearity_figure(args.folders, args.output, args.title)
         print(f"worst sample: {folder}")

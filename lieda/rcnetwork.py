@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import lu_factor, lu_solve
+from scipy.linalg import eigh, lu_factor, lu_solve
 
 from .decode import tap_column, tap_row
 from .kit import REF_SOURCE_OHM, REFN_V, REFP_V
@@ -65,6 +65,44 @@ def settle_linear(lu, c, source, start):
     """
     final = lu_solve(lu, source)
     return final, lu_solve(lu, c @ (final - start))
+
+
+# ==== Time response =========================================================
+
+@dataclass
+class Modes:
+    """Modes of C dv/dt = source - G v: v(t) = final + shapes (exp(-rates t) weights).
+
+    The shapes are C-orthonormal, so the weights of a start vector are
+    shapes^T C (start - final).
+    """
+    final: np.ndarray
+    rates: np.ndarray
+    shapes: np.ndarray
+    c: np.ndarray
+
+    def weights(self, start):
+        return self.shapes.T @ (self.c @ (start - self.final))
+
+    def at(self, weights, times, rows=None):
+        """Voltages of the given rows (every node by default) at each time, one column a time."""
+        times = np.asarray(times, dtype=float)
+        if np.any(times < 0):
+            raise NetworkError("a response is asked for before its step")
+        shapes = self.shapes if rows is None else self.shapes[rows]
+        final = self.final if rows is None else self.final[rows]
+        return final[:, None] + shapes @ (np.exp(-np.outer(self.rates, times)) * weights[:, None])
+
+
+def modes_of(g, c, source):
+    """Modes of a network whose G and C are both symmetric and positive definite."""
+    try:
+        rates, shapes = eigh(g, c)
+    except np.linalg.LinAlgError as err:
+        raise NetworkError(f"the network has no modes: {err}") from err
+    if rates.min() <= 0:
+        raise NetworkError("the network has a mode that does not settle")
+    return Modes(np.linalg.solve(g, source), rates, shapes, c)
 
 
 # ==== Network ===============================================================
@@ -214,10 +252,8 @@ class Network:
             found[bus] = taps[0]
         return found
 
-    def system(self, k, lengths=None):
-        """G factored, C and the driven nodes at coarse code k, without the amplifier load."""
-        if lengths is None and k in self._cache:
-            return self._cache[k]
+    def _closed(self, k, lengths):
+        """Dense G and C at coarse code k, without the amplifier load, and the driven nodes."""
         g, c = self._compensated(self.lengths if lengths is None else lengths)
         closed, extra = self.switches(k)
         for a, b, ohms in closed:
@@ -228,10 +264,41 @@ class Network:
         idle = np.setdiff1d(np.arange(len(self.names)), active)
         if np.any(c[np.ix_(active, idle)] != 0):
             raise NetworkError("a floating node is coupled to the driven network")
-        result = (lu_factor(g[np.ix_(active, active)]), c[np.ix_(active, active)], active)
+        return g[np.ix_(active, active)], c[np.ix_(active, active)], active
+
+    def system(self, k, lengths=None):
+        """G factored, C and the driven nodes at coarse code k, without the amplifier load."""
+        if lengths is None and k in self._cache:
+            return self._cache[k]
+        g, c, active = self._closed(k, lengths)
+        result = (lu_factor(g), c, active)
         if lengths is None:
             self._cache[k] = result
         return result
+
+    def modes(self, k, m):
+        """Modes and driven nodes at code (k, m), amplifier load included."""
+        key = ("modes", k, m)
+        if key not in self._cache:
+            g, c, active = self._closed(k, None)
+            c = c + np.diag(self.amp_capacitance(k, m, active))
+            self._cache[key] = (modes_of(g, c, self.source[active]), active)
+        return self._cache[key]
+
+    def respond(self, k, m, volts, times, end):
+        """Step to code (k, m) from node voltages volts.
+
+        Returns the BUSE and BUSO voltages at each of times after the step and
+        every node's voltage at end. Lines that the code leaves floating keep
+        their charge.
+        """
+        modes, active = self.modes(k, m)
+        where = {node: i for i, node in enumerate(active)}
+        weights = modes.weights(volts[active])
+        buses = modes.at(weights, times, [where[b] for b in self.buses])
+        after = volts.copy()
+        after[active] = modes.at(weights, [end])[:, 0]
+        return buses, after
 
     def amp_capacitance(self, k, m, active):
         """Diagonal of the amplifier's bus load at code (k, m), over the driven nodes."""

@@ -68,3 +68,18 @@ def largest_spur(samples, cycles=CYCLES, spur_bins=SPUR_BINS):
 def staircase(codes, points=POINTS):
     """Ideal zero-order-hold output of a code sequence, resampled like a bench record."""
     return np.repeat(np.asarray(codes, dtype=float), points)
+
+
+def record_sfdr(samples, periods, cycles, points=POINTS):
+    """SFDR of a record of periods updates at points a period: the carrier bin against bins 1..periods/2.
+
+    The test sine's measure is the case of 128 periods and 7 cycles.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if periods < 4 or periods % 2:
+        raise ValueError(f"a record needs an even number of periods, not {periods}")
+    if samples.shape != (periods * points,):
+        raise ValueError(f"record of {samples.size} samples, expected {periods} periods of {points} points")
+    if not 0 < cycles < periods // 2 or np.gcd(cycles, periods) != 1:
+        raise ValueError(f"{cycles} cycles in {periods} periods is not a coherent record")
+    return sfdr_dbc(samples, cycles, periods // 2)

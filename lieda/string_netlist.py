@@ -188,13 +188,13 @@ def _extracted_resistor(tokens, where):
     return Resistor(tokens[0], nodes[0], nodes[1], width, params["l"])
 
 
-def read_extracted(path, schematic):
+def read_extracted(path, schematic, drawn_lengths=False):
     """The drawn string from a flat extraction, with the schematic's compensation lengths.
 
     The string units and every capacitor come from the extraction. The
     compensation resistors found there, one between each tap's string node
     and its port, are checked and replaced by the schematic's generated
-    lines, which are what the sizing writes.
+    lines, which are what the sizing writes, or kept with drawn_lengths.
     """
     try:
         lines = Path(path).read_text().splitlines()
@@ -236,6 +236,8 @@ def read_extracted(path, schematic):
                 net.resistors.append(res)
             else:
                 found[tap] = found.get(tap, 0) + 1
+                if drawn_lengths:
+                    net.compensation[tap] = res
         elif keyword.startswith("c"):
             if len(tokens) != 4:
                 raise NetlistError(f"{where}: capacitor needs two nodes and a value")
@@ -250,10 +252,59 @@ def read_extracted(path, schematic):
     missing = [t for t in range(TAP_COUNT) if t not in found]
     if missing:
         raise NetlistError(f"{path}: no compensation resistor at taps {missing[:8]}")
+    if drawn_lengths and any(count != 1 for count in found.values()):
+        raise NetlistError(f"{path}: a tap holds more than one compensation resistor")
     if len(net.resistors) != len(schematic.resistors):
         raise NetlistError(f"{path}: {len(net.resistors)} string resistors, "
                            f"the schematic has {len(schematic.resistors)}")
     return net
+
+
+# ==== Cell netlists from signoff =============================================
+
+def cut_subcircuit(text, name):
+    """The lines of one .subckt of a netlist, from its .subckt line to its .ends."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines)
+              if line.split()[:2] and [w.lower() for w in line.split()[:2]] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise NetlistError(f"the netlist holds {len(starts)} subcircuits named {name}")
+    for end in range(starts[0] + 1, len(lines)):
+        if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
+            return "\n".join(lines[starts[0]:end + 1]) + "\n"
+    raise NetlistError(f"subcircuit {name} has no .ends")
+
+
+def equal_compensation(text):
+    """A netlist whose string compensation resistors all take their mean length, and that length.
+
+    Each is found as the res_high_po between a tap port and its string node.
+    The mean is rounded to the 0.01 um sizing grid.
+    """
+    lines = text.splitlines()
+    pairs = {frozenset({f"tap{t}", string_node(t).lower()}): t for t in range(TAP_COUNT)}
+    inside, found = False, {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt":
+            inside = words[1].lower() == "lieda_string"
+        elif words[:1] and words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) >= 5 and words[0].lower().startswith("x") \
+                and "res_high_po" in words[4].lower():
+            tap = pairs.get(frozenset({words[1].lower(), words[2].lower()}))
+            if tap is not None:
+                lengths = [w for w in words[5:] if w.lower().startswith("l=")]
+                if len(lengths) != 1 or tap in found:
+                    raise NetlistError(f"line {index + 1}: cannot read tap {tap}'s compensation length")
+                found[tap] = (index, parse_value(lengths[0][2:]))
+    if sorted(found) != list(range(TAP_COUNT)):
+        raise NetlistError(f"the netlist holds compensation resistors at {len(found)} taps, not {TAP_COUNT}")
+    mean = round(sum(length for _, length in found.values()) / TAP_COUNT, 2)
+    for index, _ in found.values():
+        lines[index] = " ".join(f"l={mean:.2f}" if w.lower().startswith("l=") else w
+                                for w in lines[index].split())
+    return "\n".join(lines) + "\n", mean
 
 
 def generated_lines(lengths, resistance):

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 
-def read_wrdata(path, columns):
-    """Time and the named vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, columns, scale="time"):
+    """The scale and the named vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no waveform file {path}")
@@ -18,7 +18,7 @@ def read_wrdata(path, columns):
         raise ValueError(f"{path} is empty")
 
     header = lines[0].split()
-    wanted = ["time", *(name.lower() for name in columns)]
+    wanted = [scale, *(name.lower() for name in columns)]
     found = [name.lower() for name in header]
     missing = [name for name in wanted if name not in found]
     if missing:

@@ -248,3 +248,55 @@ def test_wake_reads_both_wake_ups_from_a_run_folder(tmp_path):
     high, low = measure.wake(tmp_path)
     assert high == pytest.approx(0.5 + 0.15 * np.log(0.75 * 1024 / 0.5), rel=1e-3)
     assert low == pytest.approx(0.3 + 0.15 * np.log(0.25 * 1024 / 0.5), rel=1e-3)
+
+
+# ==== Long record ===========================================================
+
+LONG_PERIODS = 4096
+LONG_CYCLES = 223
+
+
+def long_tone(spurs):
+    n = np.arange(LONG_PERIODS * spectrum.POINTS)
+    phase = 2 * np.pi * n / n.size
+    wave = np.sin(LONG_CYCLES * phase)
+    for spur_bin, level in spurs.items():
+        wave += 10 ** (level / 20) * np.sin(spur_bin * phase)
+    return wave
+
+
+def test_long_record_reads_a_planted_harmonic():
+    sfdr = spectrum.record_sfdr(long_tone({3 * LONG_CYCLES: -60}), LONG_PERIODS, LONG_CYCLES)
+    assert sfdr == pytest.approx(60, abs=0.05)
+
+
+@pytest.mark.parametrize("spurs", [{446: -62, 1800: -70}, {446: -70, 1800: -62}])
+def test_long_record_picks_the_largest_spur_in_either_order(spurs):
+    sfdr = spectrum.record_sfdr(long_tone(spurs), LONG_PERIODS, LONG_CYCLES)
+    assert sfdr == pytest.approx(62, abs=0.05)
+
+
+def test_long_record_ignores_bins_above_half_the_periods():
+    sfdr = spectrum.record_sfdr(long_tone({2100: -40, 669: -65}), LONG_PERIODS, LONG_CYCLES)
+    assert sfdr == pytest.approx(65, abs=0.05)
+
+
+def test_long_record_of_the_test_sine_is_the_short_measure():
+    samples = spectrum.staircase(spectrum.test_codes())
+    assert spectrum.record_sfdr(samples, 128, 7) == pytest.approx(spectrum.sfdr_dbc(samples))
+
+
+def test_ideal_long_staircase_is_far_above_the_row():
+    samples = spectrum.staircase(spectrum.test_codes(LONG_PERIODS, LONG_CYCLES))
+    assert spectrum.record_sfdr(samples, LONG_PERIODS, LONG_CYCLES) > 75
+
+
+@pytest.mark.parametrize("periods, cycles", [(4096, 224), (4096, 2100), (4095, 223)])
+def test_incoherent_long_record_fails(periods, cycles):
+    with pytest.raises(ValueError):
+        spectrum.record_sfdr(np.zeros(periods * spectrum.POINTS), periods, cycles)
+
+
+def test_truncated_long_record_fails():
+    with pytest.raises(ValueError, match="expected 4096 periods"):
+        spectrum.record_sfdr(long_tone({})[:-32], LONG_PERIODS, LONG_CYCLES)
