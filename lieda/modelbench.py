@@ -138,12 +138,12 @@ def macro(figures, folder, string, netlist, resistor_widths):
     step = read_step(folder, figures["amp_step"])
     follower, fit_rms = fit_follower(step.time, step.input, step.output, model.STEP, STEP_HOLD_S)
     noise = read_noise(folder, figures["noise"])
-    figures_of, count, width, length = scatter(resistors, read_string_netlist(), step.tail_gm_over_id,
+    spread, count, width, length = scatter(resistors, read_string_netlist(), step.tail_gm_over_id,
                                                tail_size(netlist))
     unit_ohm = resistors.resistance(width, length) / count
     info = {"unit_ohm": unit_ohm,
-            "unit_sigma_pct": 100 * figures_of.unit,
-            "pair_sigma_pct": 100 * figures_of.pair,
+            "unit_sigma_pct": 100 * spread.unit,
+            "pair_sigma_pct": 100 * spread.pair,
             "amp_unity_mhz": follower.unity_rad_s / (2 * math.pi) / 1e6,
             "amp_pole_mhz": follower.pole_rad_s / (2 * math.pi) / 1e6,
             "amp_slew_up_v_us": follower.slew_up_v_s / 1e6,
@@ -152,7 +152,7 @@ def macro(figures, folder, string, netlist, resistor_widths):
             "amp_fit_rms_rel": fit_rms,
             "noise_uvrms": noise.rms() * 1e6,
             "comp_mean_um": float(network.lengths.mean())}
-    return model.Macro(network, follower, noise, unit_ohm, figures_of), info
+    return model.Macro(network, follower, noise, unit_ohm, spread), info
 
 
 def print_figures(figures, prefix=""):

@@ -19,6 +19,8 @@ NOISE_CODE = ROOT / "build" / "decode" / "code_0512.spice"
 STEP_FILE = "step.txt"
 STEP_HOLD_S = 60e-9
 STEP_EDGE_S = 50e-12
+# With a 0.02 ns step, which divides the edge times, ngspice stopped at an
+# edge with "timestep too small", so the step is 0.07 ns.
 STEP_PRINT_S = 0.07e-9
 STEP_MAX_S = 0.07e-9
 TAP_V = 0.5 / 64
@@ -49,7 +51,6 @@ def step_deck(setup):
     lines += ["", "VDD vdd 0 {vdd}", "VEN en 0 {vdd}",
               "xbias vdd 0 en vbp vbn lieda_bias",
               step_source(),
-              "* An ideal source straight on the switch gates stalled the time step at an edge.",
               "RIN drive bus 100",
               f"xamp vdd 0 bus bus {grounded} out out vbp vbn en lieda_amp",
               "CL out 0 2p", ""]

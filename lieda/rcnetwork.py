@@ -85,13 +85,27 @@ class Modes:
         return self.shapes.T @ (self.c @ (start - self.final))
 
     def at(self, weights, times, rows=None):
-        """Voltages of the given rows (every node by default) at each time, one column a time."""
+        """Voltages of the given rows (every node by default) at each time, one column a time.
+
+        A mode that has decayed by e^-50 at the first time after the step is
+        left out there and later, which drops most of the string's fast modes.
+        """
         times = np.asarray(times, dtype=float)
         if np.any(times < 0):
             raise NetworkError("a response is asked for before its step")
         shapes = self.shapes if rows is None else self.shapes[rows]
         final = self.final if rows is None else self.final[rows]
-        return final[:, None] + shapes @ (np.exp(-np.outer(self.rates, times)) * weights[:, None])
+        out = np.empty((len(final), times.size))
+        later = times > 0
+        out[:, ~later] = (final + shapes @ weights)[:, None]
+        if later.any():
+            slow = self.rates * times[later].min() < FORGOTTEN
+            decays = np.exp(-np.outer(self.rates[slow], times[later]))
+            out[:, later] = final[:, None] + (shapes[:, slow] * weights[slow]) @ decays
+        return out
+
+
+FORGOTTEN = 50.0
 
 
 def modes_of(g, c, source):
@@ -280,7 +294,9 @@ class Network:
         """Modes and driven nodes at code (k, m), amplifier load included."""
         key = ("modes", k, m)
         if key not in self._cache:
-            g, c, active = self._closed(k, None)
+            if ("closed", k) not in self._cache:
+                self._cache["closed", k] = self._closed(k, None)
+            g, c, active = self._cache["closed", k]
             c = c + np.diag(self.amp_capacitance(k, m, active))
             self._cache[key] = (modes_of(g, c, self.source[active]), active)
         return self._cache[key]

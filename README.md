@@ -75,7 +75,8 @@ clean clone, `signoff run` on both configurations). They are transistor
 figures with the drawn string extracted and put back (capacitance only in
 the macro's benches, resistance and capacitance in the string's own run)
 and the other blocks as schematics, with the controller running through
-d_cosim. None comes from the model yet. Where a bench prints several values
+d_cosim. None of them comes from the model, whose figures section 3.5 gives
+from `signoff sim` runs. Where a bench prints several values
 (codes, wake-ups, seeds, steps), the worst is given.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
@@ -267,6 +268,75 @@ the longest compensation resistor, 8 C R_T is about 0.03 ns, inside its
 0.05 ns share of the budget (a calculation on the amplifier block run's
 load).
 
+### 3.5 Behavioural model
+
+The model (`lieda/model.py`) builds v(OUT) of a code sequence from the
+macro's equations, and takes every part from block runs at the bench's
+corner. The tap levels follow from the unit resistance of the resistor run,
+with a seeded mismatch of each unit drawn from the kit's res_high_po figures.
+Sixteen pair weights, seeded as well, share the amplifier input between the
+buses. Each update settles the buses through the RC network that the
+compensation sizing uses (`lieda/rcnetwork.py`), which holds the extracted
+string, the compensation resistors, the banks' resistance from the tapsel
+run, the row lines that keep their charge while floating and the
+amplifier's moving input load, and which is solved through its modes. A
+two-pole follower whose integrator is limited to separate rising and
+falling slew rates carries the input to OUT. It is fitted to a step run of
+lieda_amp and lieda_bias into 2 pF. Noise with the density of a .noise run
+of lieda_core at code 512 is added as seeded samples. The model does not
+read the transistor sine.
+
+The agreement bench runs these block runs and the transistor sine of
+section 3.1 in one command, two ngspice processes at a time, and reads
+both records with the same SFDR measure. The agreement_equal bench does
+the same with every compensation resistor of the extracted string at the
+mean length of 2.13 um, for the transistors and the model alike. The
+figures below come from `signoff sim signoff/lieda.toml agreement --corner
+tt`, `... agreement --corner ss_cold` and `... agreement_equal --corner tt`
+(model, and transistors with the extracted string and schematic blocks).
+
+| Bench, corner | Model (dBc) | Transistors (dBc) | Gap (dB) | Limit (dB) |
+|---|---|---|---|---|
+| agreement, tt | 69.49 | 70.17 | 0.68 | 3 |
+| agreement, ss_cold | 69.45 | 69.51 | 0.06 | 3 |
+| agreement_equal, tt | 66.08 | 65.11 | 0.98 | 3 |
+
+Both the model and the ideal staircase read about 70.2 dBc with the sized
+resistors, so the locked row at tt would also pass a model without
+settling. Only the row with equal resistors, where the transistors read
+65.1 dBc with their largest spur at bin 21, tells the settling apart. The
+planted fault `tests/faults/model_drops_settling.patch` drops the buses'
+settling term, and the model then reads 69.76 dBc there, 4.65 dB from the
+transistors (`signoff sim signoff/lieda.toml agreement_equal --corner tt`
+on a copy of the project with the patch applied). At ss_cold the
+transistors sit within 0.7 dB of the floor, so that row does not catch
+the fault.
+
+The block runs give the model the figures below at tt (agreement bench).
+
+| Figure | Value |
+|---|---|
+| Unit resistance, and its one-sigma mismatch | 49.9 ohm, 0.29 % |
+| Pair weight mismatch, one sigma, from the tails' threshold mismatch | 0.54 % |
+| Follower: integrator unity frequency, second pole | 129 MHz, 410 MHz |
+| Follower: integrator slew limit, rising and falling | 62 V/us, 105 V/us |
+| Output noise, 1 kHz to 8 MHz | 72.7 uVrms |
+
+The stretch bench runs the model over 4096 updates of a sine of 223 cycles
+(871 kHz) with the seed of each sample for both mismatch draws and the
+noise, and reads the carrier against every other bin up to 2048. `make
+stretch` runs its 20 seeds and prints the worst, STRETCH_WORST dBc
+(seed STRETCH_SEED) against the specification's 66 dBc. The stretch draws
+the mismatch in the model rather than taking it from DC runs of the
+sample, because its block runs must give the nominal network, and the
+model's draw then counts the string and the pairs once. Its block runs
+therefore take signoff's header with the kit's mismatch switched off.
+
+The figure below shows both spectra of the three agreement runs of the
+first table (`make model-plot` with their run folders).
+
+![Model and transistor spectra](doc/model_vs_transistors.png)
+
 ## 4. Blocks
 
 Each block is one hand-written subcircuit in `spice/`, with the reason for
@@ -384,14 +454,16 @@ Longer runs are make targets, whose results are given in section 3.
 | `make uncompensated-sine` | the sine bench at tt and ss_cold with every compensation resistor at the mean length, drawn and extracted |
 | `make linearity-check` | the assembled 1024-code transfer against direct operating points of 64 codes |
 | `make plots`, `make layout-png` | the figures in `doc/` from the last sign-off run and the layout |
+| `make stretch` | the model's 4096-sample record over 20 seeds, and the worst seed |
+| `make model-plot` | the model's and the transistors' spectra from agreement run folders |
 
 ## 8. Open items
 
 Every row of the specification that is not met or not built yet, and every
 missed budget, stands in `signoff/pending` with its reason, and CI prints
-that list. The model, its agreement and stretch rows, the controller's
-logic bench, reset test and flow, the gate-level controller in the supply
-benches and the logic fault are not built yet.
+that list. The controller's logic bench, reset test and flow, the
+gate-level controller in the supply benches and the logic fault are not
+built yet.
 
 Three budgets of this stage stay open with their best figures: the delay
 spread at the amplifier input (0.214 ns by the sizing model against
