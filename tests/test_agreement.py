@@ -111,3 +111,20 @@ def test_benches_outside_signoff_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert agreement.main([]) == 1
     assert stretch.main([]) == 1
+
+
+@pytest.mark.parametrize("values", [(68.2, 71.5), (71.5, 68.2)])
+def test_stretch_picks_the_worst_seed_in_either_order(tmp_path, values):
+    for seed, sfdr in enumerate(values, start=1):
+        folder = tmp_path / f"tt_sample_{seed}"
+        folder.mkdir()
+        (folder / "command.log").write_text(f"model_unit_ohm = 49.9\nseed = {seed}\nsfdr_dbc = {sfdr}\n")
+    found = stretch.worst(tmp_path)
+    assert found[0] == (values.index(68.2) + 1, 68.2)
+
+
+def test_stretch_sample_without_a_figure_fails(tmp_path):
+    (tmp_path / "tt_sample_1").mkdir()
+    (tmp_path / "tt_sample_1" / "command.log").write_text("seed = 1\nError: ngspice failed\n")
+    with pytest.raises(ValueError, match="sfdr_dbc"):
+        stretch.worst(tmp_path)

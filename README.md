@@ -325,12 +325,20 @@ The block runs give the model the figures below at tt (agreement bench).
 The stretch bench runs the model over 4096 updates of a sine of 223 cycles
 (871 kHz) with the seed of each sample for both mismatch draws and the
 noise, and reads the carrier against every other bin up to 2048. `make
-stretch` runs its 20 seeds and prints the worst, STRETCH_WORST dBc
-(seed STRETCH_SEED) against the specification's 66 dBc. The stretch draws
+stretch` runs its 20 seeds and prints the worst. In `signoff sim -j 1
+signoff/lieda.toml stretch --samples 20` the seeds read 67.8 to 71.5 dBc
+(model), the worst being seed 18 with its largest spur at the second
+harmonic (bin 446), against the specification's 66 dBc. The stretch draws
 the mismatch in the model rather than taking it from DC runs of the
 sample, because its block runs must give the nominal network, and the
 model's draw then counts the string and the pairs once. Its block runs
 therefore take signoff's header with the kit's mismatch switched off.
+
+An agreement run took 3.1 minutes of wall time and 3.8 CPU-minutes at tt,
+little more than the transistor sine alone. A stretch sample took about
+75 CPU-seconds (25 CPU-minutes for the 20 seeds), of which the block runs
+take about 45 and the model about 20, above the aim of about 45 seconds a
+sample.
 
 The figure below shows both spectra of the three agreement runs of the
 first table (`make model-plot` with their run folders).
