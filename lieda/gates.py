@@ -121,7 +121,7 @@ def subcircuit(module, top, cells, subckt, order=PORT_ORDER):
     return lines, sorted(used), ports
 
 
-def write_netlist(json_path, cells_path, out_path, top, subckt):
+def write_netlist(json_path, cells_path, out_path, top, subckt, order=PORT_ORDER):
     try:
         design = json.loads(Path(json_path).read_text())
     except (OSError, ValueError) as err:
@@ -129,7 +129,7 @@ def write_netlist(json_path, cells_path, out_path, top, subckt):
     if top not in design.get("modules", {}):
         raise GateNetlistError(f"module {top} not found in {json_path}")
     cells = read_cells(cells_path)
-    lines, used, ports = subcircuit(design["modules"][top], top, cells, subckt)
+    lines, used, ports = subcircuit(design["modules"][top], top, cells, subckt, order)
     header = ["* " + "-" * 76,
               f"* {Path(out_path).name} : {top} as kit cells, generated",
               "* " + "-" * 76,
