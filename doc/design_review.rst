@@ -73,11 +73,11 @@ reviews' own estimates by calculation, not runs of this project.
      - The supply rows leave out the controller, whose clock runs in
        power-down.
      - High
-     - A clock gate stops every register but the PD synchroniser. The sleep
-       and active benches are to simulate the synthesised controller as kit
-       standard cells.
-     - Not yet. The active and sleep benches run with the d_cosim controller,
-       which draws no current, and an open item says so.
+     - A clock gate stops every register, the PD synchroniser included
+       (R15). The sleep and active benches simulate the synthesised
+       controller as kit standard cells.
+     - The active and sleep benches, whose macro (spice/lieda_gates.spice)
+       holds the flow's synthesis of the RTL as 189 kit cells.
    * - R7
      - The start-up branch of the bias conducts into the power-down clamps.
      - Medium
@@ -128,10 +128,13 @@ Each was checked by the shortest run that shows it, as the table states.
        code. Rows 4 to 7 late by 0.5 ns at ss_cold give a second harmonic
        near -59 dBc, and no budget entry or row sees it.
      - High
-     - Not built yet. Switch-line arrival spread gets a share of the 0.15 ns
-       delay budget, the flow constrains it, and the sine bench is to apply
-       each line's routed delay.
-     - Not yet. An open item holds it until the controller's flow exists.
+     - Switch-line arrival spread gets a 0.05 ns share of the delay budget,
+       the flow constrains it with an output window, and every line leaves
+       a reset flop with no inverter behind it.
+     - The flow bench, which prints the slow-corner spread (0.256 ns over
+       both edges, 0.097 ns rising), and ``make skew-sine``, which applies
+       each line's routed delay in the sine bench at ss_cold (67.0 dBc). The
+       share is missed and listed as open.
    * - S2
      - A clock gate that closes on the edge where the synchronised PD rises
        freezes the enables and the wake-up count, so the macro stays on in
@@ -209,10 +212,13 @@ each case now.
      - The clock that runs in power-down would break the power-down row
        once the synthesised controller enters the sleep bench.
      - High
-     - Only the clock-gate latch sees CLK in power-down.
-     - The logic bench, which fails on any gated clock edge in power-down
-       once the sequencer has cleared. The current itself comes with the
-       synthesised controller.
+     - Only the clock-gate latch sees CLK in power-down. PD drives the
+       gate's enable directly and the synchroniser runs on the gated clock.
+     - The ctrl_sleep block run of the synthesised controller alone at
+       ff_hot (0.70 uA in power-down with D toggling), the sleep bench with
+       the kit-cell controller and its powerdown_current row, and the logic
+       bench, which fails on any gated clock edge in power-down once the
+       sequencer has cleared.
    * - R16
      - A unit missing one segment gives about 0.2 LSB of DNL, which the DNL
        row passes.
@@ -226,7 +232,11 @@ each case now.
      - High
      - Own agreement rows at ss_cold and with equal resistors, and a model
        fault without the settling term.
-     - Not yet. It comes with the model.
+     - The own rows agreement_ss_cold and agreement_equal_resistors, and the
+       planted fault model_drops_settling, which the equal-resistor row
+       catches (4.65 dB in a run on a patched copy). The ss_cold row cannot
+       catch it, because the transistors there now sit within 0.7 dB of the
+       70.2 dBc floor.
    * - R18
      - Capacitance-only extraction hides the wire resistance of the turns.
      - High

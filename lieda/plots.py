@@ -41,6 +41,29 @@ def sine_figure(folder, output, title):
     figure.savefig(output, dpi=80)
 
 
+def wake_figure(folder, output, title):
+    """OUT through both wake-ups of the wake bench, with each PD release and its settling time."""
+    folder = Path(folder)
+    releases = ("release_high_s", "release_low_s")
+    edges = waves.log_values(folder / "run.log", releases)
+    wave = waves.read_wrdata(folder / "wake.txt", ["v(out)"])
+    settle = measure.wake(folder, releases)
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, name, label, wake_us in zip(axes, releases, ("code 1023", "code 0"), settle):
+        start = edges[name]
+        shown = (wave["time"] > start - 0.2e-6) & (wave["time"] < start + 1.5e-6)
+        axis.plot((wave["time"][shown] - start) * 1e6, wave["v(out)"][shown], linewidth=0.8)
+        axis.axvline(0, color="0.6", linewidth=0.6, linestyle="--")
+        axis.axvline(wake_us, color="0.3", linewidth=0.6)
+        axis.set_xlabel("time from PD release at the pin (us)")
+        axis.set_title(f"{label}: within 1 LSB after {wake_us:.3f} us", fontsize=9)
+    axes[0].set_ylabel("OUT (V)")
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def transistor_samples(folder):
     """The transistor sine's record, resampled as its bench reads it."""
     clock = waves.log_values(folder / "run.log", ["capture_s", "period_s"])
@@ -117,10 +140,16 @@ def main(argv=None):
     model.add_argument("folders", nargs="+", help="agreement run folders, each holding model.txt and sine/")
     model.add_argument("output")
     model.add_argument("--title", default="Test sine, model against transistors")
+    wake = figures.add_parser("wake", help="OUT through both wake-ups")
+    wake.add_argument("folder", help="wake bench run folder")
+    wake.add_argument("output")
+    wake.add_argument("--title", default="Wake-up from power-down")
     args = parser.parse_args(argv)
 
     if args.figure == "sine":
         sine_figure(args.folder, args.output, args.title)
+    elif args.figure == "wake":
+        wake_figure(args.folder, args.output, args.title)
     elif args.figure == "agreement":
         agreement_figure(args.folders, args.output, args.title)
     else:
