@@ -217,7 +217,7 @@ ideal amplifier.
 -------------------------------------------------------
 
 At 80 um the switch-resistance change from its tt profile times the bus
-capacitance fell to 0.082 ns at ss_cold, still above the 0.05 ns budget,
+capacitance fell to 0.082 ns at ss_cold, still above its budget,
 and the extra junction load cost SFDR. Junction capacitance sets a floor of
 about 50 ps at any width for nfet_01v8_lvt with its body at VSS. The 20 um
 switches were kept, and the budget stays an open item. The column switches
@@ -290,7 +290,7 @@ spread is wider with sized than with equal resistors (make delay-report).
 The spread is taken to come from the banks' switching, the charge of
 note 4.5 that the linear model does not hold, an inference that no bench
 separates yet. The sized set still gives the better SFDR on the sine bench (section
-3 of the README), and the delay budget stays open.
+4.4 of the README), and the delay budget stays open.
 
 5. Waveforms read
 =================

@@ -52,7 +52,7 @@ reviews' own estimates by calculation, not runs of this project.
      - High
      - nfet_01v8_lvt switches.
      - The tapsel block run of switch resistance against tap voltage, and the
-       sine bench at ss_cold. The 0.05 ns switch-change budget is missed at
+       sine bench at ss_cold. The switch-change share of the budget (0.04 ns) is missed at
        the slow corners and listed as open.
    * - R4
      - The d_cosim shim reads output bits above 31 as bits 0 to 11.
@@ -103,10 +103,11 @@ reviews' own estimates by calculation, not runs of this project.
      - Gate load moves between the buses with the fine code.
      - Medium
      - Gate-source charge is bootstrapped by the follower, and the remaining
-       gate-drain and gate-body load is budgeted as 8 C_gd R_T < 0.05 ns.
+       gate-drain and gate-body load is budgeted as 8 C_gd R_T < 0.04 ns.
      - The amplifier's input load in the compensation script, and the sine
-       bench. The moving load of about 2.3 fF a pair exceeds the 0.05 ns
-       budget and is listed as open.
+       bench. With the moving load of 2.31 fF a pair and the longest
+       compensation resistor, 8 C R_T is about 0.03 ns, inside its 0.04 ns
+       share (a calculation on the amplifier block run's load).
 
 2. Cases of the second review
 =============================
@@ -128,7 +129,7 @@ Each was checked by the shortest run that shows it, as the table states.
        code. Rows 4 to 7 late by 0.5 ns at ss_cold give a second harmonic
        near -59 dBc, and no budget entry or row sees it.
      - High
-     - Switch-line arrival spread gets a 0.05 ns share of the delay budget,
+     - Switch-line arrival spread gets a 0.03 ns share of the delay budget,
        the flow constrains it with an output window, and every line leaves
        a reset flop with no inverter behind it.
      - The flow bench, which prints the slow-corner spread (0.256 ns over
