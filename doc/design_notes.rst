@@ -84,6 +84,18 @@ edge of a wake-up, eight edges before amp_en. The rise and fall difference
 of dfrtp_1 and the port buffer still spreads the lines over 0.256 ns at the
 slow view, which is listed as open.
 
+1.7 The stock port buffer skewed the lines with their load
+----------------------------------------------------------
+
+The flow's default port buffering placed a delay cell on each output, whose
+delay moves with the wire behind it, so lines of equal registers reached
+their pins at different times. Every port now takes the same buf_4
+(flow/config.mk), and the output window of flow/constraint.sdc holds every
+switch line within 1.22 ns of the mean clock arrival at the slow view.
+Tighter windows for each edge left setup misses that sizing could not close
+and a wider spread (0.289 ns), because the rest is the rise and fall
+difference of the line's register and buffer.
+
 2. Benches
 ==========
 

@@ -188,7 +188,8 @@ note 3.5).
 ![Test sine at ss_cold](doc/sine_ss_cold.png)
 
 A full-scale step (0 to 1023 and back) settles within 1 LSB in the times
-below, from the glitch bench's SEL15 edge (the amplifier's local select
+below (CI run of 23cc110, glitch bench, extracted string), from the glitch
+bench's SEL15 edge (the amplifier's local select
 line) to the last exit from a 1 LSB band around the value at the end of
 the code's 250 ns hold.
 
@@ -205,7 +206,7 @@ INL and DNL are endpoint-fit over 1024 codes assembled by
 `lieda/linearity.py` from 41 operating points of lieda_core a sample (the
 65 tap voltages, every fine code at k = 32 and 33, eight coarse codes and
 code 1023), at 1.62 V and 20 fixed seeds at every corner. The worst seed of
-each corner is given below.
+each corner is given below (CI run of 23cc110).
 
 | Corner | Worst INL (LSB) | Code, seed | Worst DNL (LSB) | Code, seed |
 |---|---|---|---|---|
@@ -219,7 +220,7 @@ linearity-check`: over 64 codes spread across the range at tt on two seeds,
 the assembled transfer differs from the direct operating points by at most
 0.0018 LSB (code 719 on the second seed, 0.0006 LSB on the first), with
 the string extracted and the other blocks as schematics. The figure below
-shows the worst sample of the CI run.
+shows the worst sample of the CI run of 23cc110.
 
 ![INL and DNL of the worst sample](doc/linearity_worst.png)
 
@@ -229,7 +230,7 @@ The glitch bench steps the macro through the major carries 127/128,
 255/256, 511/512 and 767/768, up and down, and integrates |OUT - final|
 over the update period after each carry, so that a clean 1 LSB step still
 counts its own settling (about 3 LSB ns). The worst carry at every corner
-is below.
+is below (CI run of 23cc110, extracted string).
 
 | Corner | Worst carry | Area (LSB ns) |
 |---|---|---|
@@ -245,8 +246,9 @@ switches (revision b00253f) the first read 93 LSB ns at tt and the second
 3.1 LSB ns, so the string's shared recharge of the row lines and the moving
 bus, not the lines' own injection, was the larger part. Narrowing the
 column switches, whose junctions are most of a row line's load, cut it.
-With the 3.5 um column switches of this revision it reads the figures below (`signoff sim signoff/lieda.toml
-glitch_split` at every corner, extracted string). The narrower switches
+With the 3.5 um column switches it reads the figures below (`signoff sim
+signoff/lieda.toml glitch_split` at every corner at revision 8242766, whose
+analog blocks are those of this revision, extracted string). The narrower switches
 move the switch-change figure of section 4.4 the wrong way, but the sine
 bench meets its rows with them at every corner (section 4.1), and the
 sizing takes their resistance into account.
@@ -329,7 +331,7 @@ of lieda_core at code 512 is added as seeded samples. The model does not
 read the transistor sine.
 
 The agreement bench runs these block runs and the transistor sine of
-section 3.1 in one command, two ngspice processes at a time, and reads
+section 4.1 in one command, two ngspice processes at a time, and reads
 both records with the same SFDR measure. The agreement_equal bench does
 the same with every compensation resistor of the extracted string at the
 mean length of 2.13 um, for the transistors and the model alike. The
@@ -433,8 +435,9 @@ delay budget (section 4.4), and the plan's other three shares are cut from
 0.05 to 0.04 ns each. The share is missed. `make skew-sine` gives each switch line
 of the d_cosim macro its routed rise and fall delay at the slow view and
 runs the sine bench at ss_cold: it reads 67.0 dBc with its largest spur at
-the second harmonic, against 69.6 dBc with one common delay (sine bench of
-the same run, extracted string).
+the second harmonic, against 69.6 dBc with one common delay (`make
+skew-sine` on this revision's flow, and the sine bench of the CI run of
+23cc110, extracted string).
 
 ## 6. Power modes and wake-up
 
