@@ -216,7 +216,7 @@ each corner is given below (CI run of 23cc110).
 | ff_hot | 0.426 | 402, 2 | 0.032 | 706, 10 |
 
 The assembly is shown against direct operating points by `make
-linearity-check`: over 64 codes spread across the range at tt on two seeds,
+linearity-check` (run on the circuits of the CI run of 23cc110): over 64 codes spread across the range at tt on two seeds,
 the assembled transfer differs from the direct operating points by at most
 0.0018 LSB (code 719 on the second seed, 0.0006 LSB on the first), with
 the string extracted and the other blocks as schematics. The figure below
