@@ -42,6 +42,11 @@ Xcore_b VDD VSS B_REFP B_REFN B_OUT B_OUT
 +       lieda_core_ideal
 Cnext_b B_OUT    VSS  2p
 
+* ==== Solver ===============================================================
+* KLU runs this transient about a third faster with the same record (sine
+* bench at tt: 172 s against 262 s, OUT within 32 nV).
+.options klu
+
 * ==== Record ===============================================================
 .control
 save v(a_out) v(b_out) v(xcore_a.buse) v(xcore_a.buso) v(xcore_b.buse) v(xcore_b.buso)

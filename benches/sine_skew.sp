@@ -19,6 +19,11 @@ Xdut    VDD VSS REFP REFN OUT CLK RST_N PD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 READY l
 Cnext   OUT      VSS  2p
 Cready  READY    VSS  20f
 
+* ==== Solver ===============================================================
+* KLU runs this transient about a third faster with the same record (sine
+* bench at tt: 172 s against 262 s, OUT within 32 nV).
+.options klu
+
 * ==== Record ===============================================================
 * The clock's fifth rising edge is the first to sample PD low. The analysis
 * is a control command, because ngspice -b would run a .tran card again

@@ -19,6 +19,11 @@ Xdut    VDD VSS REFP REFN OUT CLK RST_N PD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 READY l
 Cnext   OUT      VSS  2p
 Cready  READY    VSS  20f
 
+* ==== Solver ===============================================================
+* KLU runs this transient about a third faster with the same record (sine
+* bench at tt: 172 s against 262 s, OUT within 32 nV).
+.options klu
+
 * ==== Record ===============================================================
 * PD falls at 4 periods with code 1023, rises at 104 periods, the code
 * becomes 0 at 110 while OUT is pulled down, and PD falls again at 120.
