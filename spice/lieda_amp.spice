@@ -205,6 +205,6 @@ xdrv      out        stage1     vss        vss       sky130_fd_pr__nfet_01v8    
 * ==== Miller network =======================================================
 
 xrz       stage1     zero       vss                  sky130_fd_pr__res_high_po    w=1 l=2                                        $ about 950 ohm: left-half-plane zero near twice the UGF
-xcc0      zero       out                             sky130_fd_pr__cap_mim_m3_1   w=29 l=29                                      $ 1.7 pF: 75 V/us slew on the 128 uA tail
+xcc0      zero       out                             sky130_fd_pr__cap_mim_m3_1   w=31 l=31                                      $ 1.95 pF: 55 deg at ss, low passives; 66 V/us on the 128 uA tail
 
 .ends lieda_amp
