@@ -209,8 +209,24 @@ With one 1.7 pF Miller capacitor and the second stage's driver widened to
 360 um x 0.7 um, the loop bench fell below the 55 degree row at ff_hot. The
 driver's gate, about 2 pF on stage1, held the second pole too low. The
 driver is now 240 um x 0.5 um, and the nulling resistor of about 950 ohm
-sets a left-half-plane zero, which gives 61.8 to 74.3 degrees over the
-corners (loop bench, CI run of this revision).
+sets a left-half-plane zero, which gave 61.8 to 74.3 degrees over the
+corners (loop bench, CI run of 23cc110).
+
+3.8 Low passives at ss cost phase margin at a crossed corner
+------------------------------------------------------------
+
+At ss, 1.62 V and -40 C with low passives, a crossing of the specification's
+ranges that no locked corner holds, the loop bench read 54.5 degrees at code
+1023 (``make crossed``). The beta multiplier's current follows 1/R of its
+res_high_po resistor, so low passives raised the bias current by 37 % and
+the unity-gain frequency from 75 to 113 MHz, while the MIM capacitor was
+about 20 % smaller than at high passives. A longer nulling resistor (l = 2.5
+um) made it worse, 52.6 degrees. The Miller capacitor is now 31 x 31 um,
+about 1.95 pF, which reads 62.6 degrees there and 69.5 degrees at ff_hot
+(``signoff sim`` of loop on the crossed and the sign-off configuration).
+Full-scale settling at ss_cold rose from 30.1 to 33.9 ns and the sine
+bench at ss_cold read 69.4 dBc against 69.6 dBc (``signoff sim``, extracted
+string).
 
 4. String and switch banks
 ==========================

@@ -251,7 +251,7 @@ each case now.
      - The amplifier's settling, not the buses, sets the slow-corner SFDR,
        with slow falling steps from a fold current of half the tail.
      - High
-     - Each fold source carries the whole tail current, one 1.7 pF Miller
+     - Each fold source carries the whole tail current, one 1.95 pF Miller
        capacitor, a stronger second stage and a low-impedance cascode bias.
      - The glitch bench's full-scale settling row at every corner (21 to
        30 ns), and the sine bench's step delays against size and direction,

@@ -65,7 +65,7 @@ and glitch benches of the CI run of 23cc110 (extracted string).
 |---|---|
 | lieda_string | 64 units of six 5.73 x 4.00 um res_high_po segments in parallel, each its own instance, so that R_u stays under 65 ohm at every corner (49.9 ohm at tt, 55.3 at ss_cold, 58.1 at ss_hot, 44.0 at ff_hot, 0.25 % one sigma by the kit's matching figures). 65 compensation resistors 2.85 um wide and 0.60 to 10.78 um long, 212 to 1371 ohm at tt (sizing script). Dummy rows above and below every unit row, six-segment dummy columns at the row ends, dummies closing every compensation band and a top dummy row |
 | lieda_tapsel | Odd and even column banks of 3.5 um and row banks of 20 um nfet_01v8_lvt switches, a two-switch 20 um path from tap 64 to BUSE, and a two-inverter driver on every line. A selected path reads 83 to 592 ohm over 0.25 to 0.75 V at tt, 85 to 2148 ohm at ss_cold, 129 to 1857 ohm at ss_hot and 80 to 418 ohm at ff_hot |
-| lieda_amp | Sixteen 8/0.5 um pfet_01v8_lvt pairs, each with an 8 uA tail and its own bus switches, feeding folded NMOS cascodes whose PMOS sources carry the whole 128 uA tail current each. NMOS common-source second stage at about 290 uA, one 1.7 pF MIM Miller capacitor and a 950 ohm res_high_po nulling resistor. Unity-gain frequency 76 to 109 MHz at code 512 and loop gain at 1 kHz above 83 dB over the corners |
+| lieda_amp | Sixteen 8/0.5 um pfet_01v8_lvt pairs, each with an 8 uA tail and its own bus switches, feeding folded NMOS cascodes whose PMOS sources carry the whole 128 uA tail current each. NMOS common-source second stage at about 290 uA, one 1.95 pF MIM Miller capacitor (31 x 31 um) and a 950 ohm res_high_po nulling resistor. Unity-gain frequency 76 to 109 MHz at code 512 and loop gain at 1 kHz above 83 dB over the corners |
 | lieda_bias | Beta multiplier with a 4.8 kohm res_high_po resistor, a VBN cascode replica of two units into 10.6 kohm, a start-up branch with its own series switch, and standard-threshold clamps to the zero-current state. The bias block draws 37 to 68 uA over the corners, replica included |
 | lieda_ctrl | Code register, registered row, column, top and select decode, two-stage PD synchroniser and wake-up counter behind one clock gate. The flow's synthesis gives 189 sky130_fd_sc_hd cells (61 dfrtp_1, one dlclkp_1), 2738 transistors |
 
