@@ -509,7 +509,7 @@ about 0.93 uA, a calculation and not a run.
 Wake-up is timed from PD crossing VDD/2 at the pin until OUT stays within
 1 LSB of its final value. The bias starts within 0.53 us at every corner,
 amp_en releases the output ten edges after the capture edge, and OUT
-settles within 0.714 us at every corner (table of section 4). The figure
+settles within 0.719 us at every corner (table of section 4). The figure
 shows both wake-ups at ss_hot, the slowest corner.
 
 ![Wake-up at ss_hot](doc/wake_ss_hot.png)
