@@ -134,7 +134,7 @@ Each was checked by the shortest run that shows it, as the table states.
        a reset flop with no inverter behind it.
      - The flow bench, which prints the slow-corner spread (0.256 ns over
        both edges, 0.097 ns rising), and ``make skew-sine``, which applies
-       each line's routed delay in the sine bench at ss_cold (67.0 dBc). The
+       each line's routed delay in the sine bench at ss_cold (66.9 dBc). The
        share is missed and listed as open.
    * - S2
      - A clock gate that closes on the edge where the synchronised PD rises

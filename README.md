@@ -59,7 +59,7 @@ The table below gives their contents. The unit resistance comes from the
 string block run (`signoff sim signoff/lieda.toml string_unit`, schematic
 string), the switch resistance from the tapsel block run (schematic), both
 at each corner, and the amplifier and bias figures from the loop, startup
-and glitch benches of the CI run of a4fc7a6 (extracted string).
+and glitch benches of the CI run of f658f94 (extracted string).
 
 | Block | Contents |
 |---|---|
@@ -108,7 +108,7 @@ pins as the table states.
 
 ## 4. Results
 
-The figures below come from the CI run of a4fc7a6 (`.ci/run` on a clean clone,
+The figures below come from the CI run of f658f94 (`.ci/run` on a clean clone,
 `signoff run` on both configurations). They are transistor figures with the
 drawn string extracted and put back (capacitance only in the macro's
 benches, resistance and capacitance in the string's own run) and the other
@@ -165,7 +165,7 @@ largest spur at bin 13. The table gives each corner's largest spur and the
 step delays of its record. The delay of a step is its error area over its
 size, read from the sine record for every step of 16 LSB or more
 (`step_delays.txt` in the run folder), and the spread is the greatest less
-the least over the record (CI run of a4fc7a6, sine bench, extracted string).
+the least over the record (CI run of f658f94, sine bench, extracted string).
 
 | Corner | SFDR (dBc), spur | Delay spread (ns) | Rising, falling mean delay (ns) |
 |---|---|---|---|
@@ -188,7 +188,7 @@ note 3.5).
 ![Test sine at ss_cold](doc/sine_ss_cold.png)
 
 A full-scale step (0 to 1023 and back) settles within 1 LSB in the times
-below (CI run of a4fc7a6, glitch bench, extracted string), from the glitch
+below (CI run of f658f94, glitch bench, extracted string), from the glitch
 bench's SEL15 edge (the amplifier's local select
 line) to the last exit from a 1 LSB band around the value at the end of
 the code's 250 ns hold.
@@ -206,7 +206,7 @@ INL and DNL are endpoint-fit over 1024 codes assembled by
 `lieda/linearity.py` from 41 operating points of lieda_core a sample (the
 65 tap voltages, every fine code at k = 32 and 33, eight coarse codes and
 code 1023), at 1.62 V and 20 fixed seeds at every corner. The worst seed of
-each corner is given below (CI run of a4fc7a6).
+each corner is given below (CI run of f658f94).
 
 | Corner | Worst INL (LSB) | Code, seed | Worst DNL (LSB) | Code, seed |
 |---|---|---|---|---|
@@ -216,11 +216,11 @@ each corner is given below (CI run of a4fc7a6).
 | ff_hot | 0.426 | 402, 2 | 0.032 | 706, 10 |
 
 The assembly is shown against direct operating points by `make
-linearity-check` (run on the circuits of the CI run of a4fc7a6): over 64 codes spread across the range at tt on two seeds,
+linearity-check` (run on the circuits of the CI run of f658f94): over 64 codes spread across the range at tt on two seeds,
 the assembled transfer differs from the direct operating points by at most
 0.0018 LSB (code 719 on the second seed, 0.0006 LSB on the first), with
 the string extracted and the other blocks as schematics. The figure below
-shows the worst sample of the CI run of a4fc7a6.
+shows the worst sample of the CI run of f658f94.
 
 ![INL and DNL of the worst sample](doc/linearity_worst.png)
 
@@ -230,7 +230,7 @@ The glitch bench steps the macro through the major carries 127/128,
 255/256, 511/512 and 767/768, up and down, and integrates |OUT - final|
 over the update period after each carry, so that a clean 1 LSB step still
 counts its own settling (about 3 LSB ns). The worst carry at every corner
-is below (CI run of a4fc7a6, extracted string).
+is below (CI run of f658f94, extracted string).
 
 | Corner | Worst carry | Area (LSB ns) |
 |---|---|---|
@@ -335,7 +335,7 @@ section 4.1 in one command, two ngspice processes at a time, and reads
 both records with the same SFDR measure. The agreement_equal bench does
 the same with every compensation resistor of the extracted string at the
 mean length of 2.13 um, for the transistors and the model alike. The
-figures below come from the CI run of a4fc7a6 (model, and transistors with
+figures below come from the CI run of f658f94 (model, and transistors with
 the extracted string and schematic blocks).
 
 | Bench, corner | Model (dBc) | Transistors (dBc) | Gap (dB) | Limit (dB) |
@@ -350,7 +350,7 @@ settling. Only the row with equal resistors, where the transistors read
 65.1 dBc with their largest spur at bin 21, tells the settling apart. The
 planted fault `tests/faults/model_drops_settling.patch` drops the buses'
 settling term, and the model then reads 69.76 dBc there, 4.70 dB from the
-transistors (the fault's run in the CI run of a4fc7a6). At ss_cold the
+transistors (the fault's run in the CI run of f658f94). At ss_cold the
 transistors sit within 0.9 dB of the floor, so that row does not catch
 the fault.
 
@@ -367,7 +367,7 @@ The block runs give the model the figures below at tt (agreement bench).
 The stretch bench runs the model over 4096 updates of a sine of 223 cycles
 (871 kHz) with the seed of each sample for both mismatch draws and the
 noise, and reads the carrier against every other bin up to 2048. `make
-stretch` runs its 20 seeds and prints the worst. In the CI run of a4fc7a6 the
+stretch` runs its 20 seeds and prints the worst. In the CI run of f658f94 the
 seeds read 67.8 to 71.3 dBc (model), the worst being seed 18 with its largest spur at the second
 harmonic (bin 446), against the specification's 66 dBc. The stretch draws
 the mismatch in the model rather than taking it from DC runs of the
@@ -426,7 +426,7 @@ CLK, the decode is registered again, so every switch line changes once per
 rising edge, two edges after D is sampled. The edges below count rising CLK
 edges from the first one that samples PD low, and follow from the RTL (two
 synchroniser stages, then 8 and 24 counts after bias_en). The sine bench of
-the CI run of a4fc7a6 shows amp_en at 0.907 us at ss_cold, ten edges after the capture
+the CI run of f658f94 shows amp_en at 0.907 us at ss_cold, ten edges after the capture
 edge at 0.281 us.
 
 | Event | Edge |
@@ -447,7 +447,7 @@ a bus between reset and the first wake-up.
 
 The routed controller (section 8) launches its switch lines at the slow
 view (ss_n40C_1v60) between the arrivals below, counted from CLK at the
-block's pin (CI run of a4fc7a6, flow bench). The flow holds every line within 1.22 ns
+block's pin (CI run of f658f94, flow bench). The flow holds every line within 1.22 ns
 of the mean clock arrival. The spread within one edge is small, and the
 rise and fall difference of the line's own dfrtp_1 and port buffer sets
 the rest.
@@ -464,10 +464,10 @@ at the amplifier input, so the spread takes a 0.03 ns share of the 0.15 ns
 delay budget (section 4.4), and the plan's other three shares are cut from
 0.05 to 0.04 ns each. The share is missed. `make skew-sine` gives each switch line
 of the d_cosim macro its routed rise and fall delay at the slow view and
-runs the sine bench at ss_cold: it reads 67.0 dBc with its largest spur at
-the second harmonic, against 69.6 dBc with one common delay (`make
-skew-sine` on this revision's flow, and the sine bench of the CI run of
-23cc110, extracted string).
+runs the sine bench at ss_cold: it reads 66.9 dBc with its largest spur at
+the second harmonic, against 69.4 dBc with one common delay (`make
+skew-sine` on the circuits of f658f94, and the sine bench of the CI run of
+f658f94, extracted string).
 
 ## 6. Power modes and wake-up
 
@@ -475,7 +475,7 @@ The macro has two modes. While PD is low it converts, and while PD is high
 the bias, the amplifier and the line drivers are off, OUT is pulled to VSS,
 the switch lines hold their code and only the clock gate's latch sees CLK.
 The currents below are VDD currents of the macro with the controller as
-kit-cell transistors from the flow's synthesis (CI run of a4fc7a6, extracted string).
+kit-cell transistors from the flow's synthesis (CI run of f658f94, extracted string).
 The active figure is the mean over 16 updates of the test sine from the
 second update after READY, and the power-down figure the mean over 16 clock
 periods with D toggling, 1 us after a power-down that follows 16 updates of
@@ -551,7 +551,7 @@ string end next to its tap, closed by dummies. The 65 tap lines leave on
 met2 at the bottom edge on one 1.085 um pitch, a p-tap ring ties the
 substrate to VSS, and every port is labelled on metal in the top cell.
 
-The checks of `signoff/lieda_string.toml` in the CI run of a4fc7a6 are
+The checks of `signoff/lieda_string.toml` in the CI run of f658f94 are
 given below.
 
 | Check | Result |
@@ -575,7 +575,7 @@ lieda_string`), which the sizing and every macro bench take.
 ![String array](doc/lieda_string.png)
 
 The controller is routed apart from the string, by the kit's stock
-OpenROAD flow on sky130hd (`make flow`, the flow bench). The CI run of a4fc7a6 reports
+OpenROAD flow on sky130hd (`make flow`, the flow bench). The CI run of f658f94 reports
 the figures below.
 
 | Figure | Value |
@@ -591,7 +591,7 @@ the figures below.
 specification's rows. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. `signoff/lieda_string.toml` judges the drawn string alone
 (DRC, LVS, extraction and string_inl), and `signoff/lieda.toml` the whole
-macro with the extracted string. The CI run of a4fc7a6 ended with SIGNOFF PASS on both.
+macro with the extracted string. The CI run of f658f94 ended with SIGNOFF PASS on both.
 
 The project needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus
 Verilog 13 (`iverilog` on the path), Yosys with read_slang and OpenROAD
@@ -607,10 +607,10 @@ two commands do all the set-up and run the work:
 
 `.ci/run` installs the system packages, builds with four jobs, runs the
 tests beside the sign-off and prints the open items of `signoff/pending`.
-In the CI run of a4fc7a6, which still ran the build on one job and the
-tests before the sign-off, `signoff/lieda.toml` spent 1140 s on its rows
-and 571 s on its four faults, `signoff/lieda_string.toml` ran beside it on
-two cores, and the whole run took 1898 s of wall time on 8 cores.
+In the CI run of f658f94 `signoff/lieda.toml` spent 1119 s on its rows and
+736 s on its four faults, `signoff/lieda_string.toml` ran beside it on two
+cores, and the whole run took 1897 s of wall time on 8 cores, against the
+aim of 30 minutes (section 10).
 
 The benches and what they hold are listed below. Each is a plain ngspice
 deck or a command in `signoff/lieda.toml`.
@@ -642,7 +642,7 @@ start and the clock running.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a
 copy of the project. The table gives the row that catches each in the
-CI run of a4fc7a6.
+CI run of f658f94.
 
 | Fault | Caught by |
 |---|---|
@@ -675,7 +675,7 @@ Longer runs are make targets, whose results the sections above give.
 
 Every row of the specification that is not met, and every missed budget,
 stands in `signoff/pending` with its reason, and CI prints that list. Every
-row of the specification is built and met in the CI run of a4fc7a6.
+row of the specification is built and met in the CI run of f658f94.
 
 Four budgets stay open with their best figures: the delay spread at the
 amplifier input (0.214 ns by the sizing model against 0.15 ns, section
@@ -687,4 +687,8 @@ string (section 8). The carry glitch misses its budget at one crossed
 corner (14.0 LSB ns at ff, 1.98 V, 85 C with high passives, section 4.6).
 A linearity sample takes about 17 s at tt but 28 s at
 ss_cold against the aim of about 20 s, and a stretch sample about 75 CPU-s
-against about 45 s.
+against about 45 s. CI took 1897 s against the aim of 30 minutes. The rows
+need about 150 CPU-minutes, of which the linearity and stretch samples
+and the sine transients take half, and the four faults run side by side
+on a quarter of the cores each, so the five-segment fault's 80 linearity
+samples set the fault phase.
