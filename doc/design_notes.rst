@@ -184,10 +184,10 @@ In the first amplifier each fold source carried 65 uA of the 128 uA tail
 current, so stage1 charged at 65 uA into 3.4 pF, and falling steps were
 slow (design review R19 read 19 V/us falling at tt and 12 V/us at ss_cold
 in the first landing's sine records). Each fold source now carries the whole tail current,
-the Miller capacitor is one 1.7 pF MIM and the second stage runs at about
-290 uA. The glitch bench's full-scale steps now settle in 24.4 and
-23.5 ns at tt (rising, falling) and 26.6 and 30.1 ns at ss_cold (CI run of
-this revision, extracted string).
+the Miller capacitor is one 1.7 pF MIM (1.95 pF since note 3.8) and the
+second stage runs at about 290 uA. The glitch bench's full-scale steps then
+settled in 24.4 and 23.5 ns at tt (rising, falling) and 26.6 and 30.1 ns at
+ss_cold (CI run of 23cc110, extracted string).
 
 3.6 Slewing fold nodes kicked the cascode bias
 ----------------------------------------------
@@ -289,8 +289,9 @@ switches, and narrower column switches cut it, while narrower row switches
 did not help in a trial that was not kept. With 5 um column switches the
 glitch bench read 11.7 to 20.2 LSB ns over the corners (revision c112a0e,
 missing the budget at tt, ss_hot and ff_hot). The column switches are now
-3.5 um, and the glitch bench reads 6.4 to 11.8 LSB ns, under the 12.5 LSB ns
-budget (CI run of this revision).
+3.5 um, and the glitch bench read 6.4 to 11.8 LSB ns, under the 12.5 LSB ns
+budget (CI run of 23cc110), and 6.0 to 11.5 LSB ns with the wider Miller
+capacitor of note 3.8 (CI run of f658f94).
 
 4.6 Dummy rows fence the li1 of a planted link
 ----------------------------------------------
@@ -324,7 +325,7 @@ separates yet. The sized set still gives the better SFDR on the sine bench (sect
 =================
 
 The waveforms below were read from the sine bench at ss_cold in the CI run
-of this revision (signoff run, drawn string extracted with capacitance, the
+of revision 8242766 (signoff run, drawn string extracted with capacitance, the
 other blocks as schematics).
 
 - OUT stays at 0 V until amp_en rises at 0.907 us, ten clock edges after the
@@ -360,4 +361,4 @@ within 0.05 mV of 0 V in power-down.
 With every compensation resistor at their mean length of 2.13 um, drawn and
 extracted (make uncompensated-sine), the sine bench reads 65.0 dBc at tt
 and 65.1 dBc at ss_cold, against 70.2 and 69.6 dBc with the sized
-resistors in the CI run of this revision.
+resistors in the CI run of 23cc110.

@@ -253,14 +253,16 @@ each case now.
      - High
      - Each fold source carries the whole tail current, one 1.95 pF Miller
        capacitor, a stronger second stage and a low-impedance cascode bias.
-     - The glitch bench's full-scale settling row at every corner (21 to
-       30 ns), and the sine bench's step delays against size and direction,
-       whose rising and falling means now differ by at most 0.23 ns.
+     - The glitch bench's full-scale settling row at every corner (20.9 to
+       33.9 ns in the CI run of f658f94), and the sine bench's step delays
+       against size and direction, whose rising and falling means differ by
+       at most 0.23 ns.
    * - R20
      - The major-carry glitch is about seven times its budget.
      - High
      - The glitch_split run separates the string's shared recharge from the
        lines' injection, and 3.5 um column switches cut the larger.
      - The glitch bench and its glitch_area row at every corner, which reads
-       6.4 to 11.8 LSB ns against the 12.5 LSB ns budget, and the sine
-       bench.
+       6.0 to 11.5 LSB ns against the 12.5 LSB ns budget (CI run of
+       f658f94), and the sine bench. At one crossed corner it reads 14.0 LSB
+       ns, which is listed as open.

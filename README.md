@@ -247,8 +247,8 @@ switches (revision b00253f) the first read 93 LSB ns at tt and the second
 bus, not the lines' own injection, was the larger part. Narrowing the
 column switches, whose junctions are most of a row line's load, cut it.
 With the 3.5 um column switches it reads the figures below (`signoff sim
-signoff/lieda.toml glitch_split` at every corner at revision 8242766, whose
-analog blocks are those of this revision, extracted string). The narrower switches
+signoff/lieda.toml glitch_split` at every corner at revision 8242766, with
+the 1.7 pF Miller capacitor of that revision, extracted string). The narrower switches
 move the switch-change figure of section 4.4 the wrong way, but the sine
 bench meets its rows with them at every corner (section 4.1), and the
 sizing takes their resistance into account.
