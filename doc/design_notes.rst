@@ -355,6 +355,14 @@ settles at 0.251 V for code 0. The overshoot on enable, up to 0.4 V into
 the next stage before READY, is judged by no row. Between the two, OUT stays
 within 0.05 mV of 0 V in power-down.
 
+The sleep bench at ff_hot with the kit-cell controller (the deck of the CI
+run of f658f94, run again with the supply current written out) draws about
+1.08 mA while converting. bias_en and amp_en fall at 1.407 us, two edges
+after PD is captured, and the current falls to 4.7 uA over the next
+0.37 us and then holds at 0.74 and 0.72 uA over the two halves of the
+measured window (2.28 to 3.28 us), which reads 0.726 uA. OUT is at 0 V
+from 1.8 us on.
+
 6. Compensation against a plain string
 ======================================
 
