@@ -72,6 +72,12 @@ powers down 16 updates after release instead of 48, and both decks take
 the KLU solver, which cut the controller's analysis time by a quarter in a
 0.6 us trial.
 
+The kit's cell netlists carry no junction areas or perimeters, so their
+drain junctions leak nothing in the benches. In a trial at ff and 85 C, an
+off nfet_01v8 of 0.42 um and an off pfet_01v8_hvt of 0.64 um leaked 27.3
+and 607 pA without areas and 1 % and 0.1 % more with them, so the cells are
+simulated as the kit gives them.
+
 1.6 Set flops and inverted lines skewed the switch lines
 --------------------------------------------------------
 
@@ -362,6 +368,16 @@ after PD is captured, and the current falls to 4.7 uA over the next
 0.37 us and then holds at 0.74 and 0.72 uA over the two halves of the
 measured window (2.28 to 3.28 us), which reads 0.726 uA. OUT is at 0 V
 from 1.8 us on.
+
+In the CI run of f658f94, with the 1.95 pF Miller capacitor, the sine bench
+at ss_cold shows amp_en at 0.907 us and OUT within 5.9 mV of 0 V before it.
+Over the record OUT runs from 0.2514 to 0.7485 V and lies within 1 LSB of
+each new code 16.7 ns after the update in the median and 21.5 ns at most.
+The buses part by up to 47 mV while a coarse step settles and rejoin their
+adjacent taps within the period. The glitch bench at ss_cold swings OUT
+from -1.6 mV to 0.748 V on its full-scale steps with SEL15 at full swing,
+and the wake bench at ss_hot overshoots to 0.786 V on enable before
+settling at 0.748 V, and holds OUT within 0.73 mV of 0 V while asleep.
 
 6. Compensation against a plain string
 ======================================

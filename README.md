@@ -381,7 +381,8 @@ stretch sample about 75 CPU-seconds, of which the block runs take about 45
 and the model about 20 (`signoff sim` at revision 02be540). In the CI run the agreement runs took 5.6 to 6.8 minutes and the
 stretch samples 71 to 90 s each, beside seven other jobs. Nearly all of the
 tapsel block run's 34 s is ngspice's expansion of its six bank instances,
-with 1.3 s of analysis.
+with 1.3 s of analysis (the stretch's tapsel deck of the CI run of 23cc110
+run alone with ngspice's rusage).
 
 The figure below shows both spectra of the three agreement runs of the
 first table (`make plots` on the CI run's folders).
