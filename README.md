@@ -518,14 +518,16 @@ shows both wake-ups at ss_hot, the slowest corner.
 ## 7. Application of REFP and REFN
 
 REFP and REFN carry the string current, 0.5 V over 64 units: 157 uA at tt,
-with R_u from 44.0 to 58.1 ohm over the corners about 134 to 178 uA. The
+and about 134 to 178 uA over the corners (calculated from R_u of the
+string_unit block run, schematic string). The
 string has no power-down switch, so the current flows while REFP and REFN
 are driven, in power-down too, and the reference drivers should be turned
 off with PD where that current matters. The benches drive each reference
 through 10 ohm, which with the string's 3.2 kohm gives a gain error of
-about 0.6 % and no INL, since INL and DNL are endpoint-fit. Each coarse step
-recharges the row lines and the buses through the string, so the
-references must hold their value against a few picocoulombs a step.
+about 0.6 % (a calculation) and no INL, since INL and DNL are endpoint-fit.
+Each coarse step recharges the row lines and the buses through the string,
+so the references must hold their value against that charge, which no
+bench here sizes beyond the 10 ohm sources.
 
 REFP must stay at or below 0.75 V, which keeps the top tap inside the
 pfet_01v8_lvt pairs' common-mode range at 1.62 V and ss_cold, and REFN at
