@@ -76,7 +76,9 @@ The kit's cell netlists carry no junction areas or perimeters, so their
 drain junctions leak nothing in the benches. In a trial at ff and 85 C, an
 off nfet_01v8 of 0.42 um and an off pfet_01v8_hvt of 0.64 um leaked 27.3
 and 607 pA without areas and 1 % and 0.1 % more with them, so the cells are
-simulated as the kit gives them.
+simulated as the kit gives them. Those netlists carry no wiring either, so
+the controller's share of the supply figures reads low, the power-down
+figure most (datasheet, section 6).
 
 1.6 Set flops and inverted lines skewed the switch lines
 --------------------------------------------------------
@@ -435,13 +437,15 @@ before the transmission gate opens.
 -------------------------------------------
 
 The spine leaves the controller through its own clock gate, ahead of the
-controller's clock tree, so that its rising edge reaches every latch
+controller's clock tree, so that its rising edge is meant to reach every latch
 before the new code. The stock flow's clock-tree step treated the spine
 as a clock and inserted delay buffers to balance it with the register
 clocks, which took away the lead. The flow now runs its clock-tree step
 with -no_insertion_delay (flow/config.mk), and the flow bench prints the
 hold figure of every line behind the spine at the fast view (0.396 ns
-against 0.15 ns, spine_hold row).
+against 0.15 ns with 5 fF on the spine pin, spine_hold row). With the
+kit-cell controller driving the 41 latches the spine still rises after
+the lines (datasheet, section 5).
 
 7.4 A pair's BUSE switch lagged its BUSO switch
 -----------------------------------------------

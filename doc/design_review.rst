@@ -328,9 +328,12 @@ files. The last column names what covers each case now.
        and the d_cosim macro gives the spine a shorter delay than the
        lines.
      - The flow bench's spine_hold_ns and the own row spine_hold (0.396 ns
-       against 0.15 ns at the fast view, routed controller), and the spread
-       run, whose lines follow the spine's rising edge by 0.15 ns and which
-       fails if a gate moves before the spine falls.
+       against 0.15 ns at the fast view, routed controller, 5 fF on the
+       spine pin), and the spread run, whose lines follow the spine's
+       rising edge by 0.15 ns and which fails if a gate moves before the
+       spine falls. Not with the spine's real load: with the kit-cell
+       controller the spine rises after the lines, so the spread run's
+       0.0187 ns (S1) holds only with its ideal spine.
    * - R24
      - The spread budget read on the banks alone covers 25 of 41 lines, and
        each pair's BUSE switch lagged its BUSO switch by one inverter.

@@ -68,7 +68,8 @@ set_output_delay {*}$outside -min 0.0 [concat $lines $flags]
 
 # The line latches close at the spine's rising edge, so every line must
 # arrive at least spine_hold after that edge. This is a hold check against
-# the spine and is repaired like any other.
+# the spine and is repaired like any other. The spine pin carries only the
+# 5 fF of set_load above, not the 41 latches that it drives in the macro.
 set spine_hold 0.15
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_output_delay -clock spine -min [expr {-$spine_hold}] -add_delay $lines

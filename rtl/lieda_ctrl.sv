@@ -99,6 +99,8 @@ module lieda_ctrl #(
     // The line latches close on the spine's rising edge, which must come
     // before the registers' new code. The spine therefore has its own gate
     // on CLK, ahead of the registers' clock tree, and drives nothing inside.
+    // As synthesised, this gate drives the 41 latches directly, and as
+    // kit-cell transistors its spine rises after the lines.
     lieda_clock_gate spine_gate (
         .clk       (clk),
         .enable    (clock_enable),

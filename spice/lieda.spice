@@ -16,8 +16,9 @@
 .model lieda_ctrl_b d_cosim (simulation="$ROOT/build/ctrl/lieda_ctrl_cosim_b.so"
 +                            delay=300p irreversible=2)
 
-* The spine leaves its clock gate ahead of the controller's clock tree, so its
-* rising edge closes the latches before the registers' new code arrives.
+* This view gives the spine 100 ps against the lines' 300 ps, so here its rising
+* edge closes the latches before the registers' new code arrives. With the
+* kit-cell controller of lieda_gates.spice the spine rises after the lines.
 .model lieda_ctrl_c d_cosim (simulation="$ROOT/build/ctrl/lieda_ctrl_cosim_c.so"
 +                            delay=100p irreversible=3)
 

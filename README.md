@@ -14,8 +14,9 @@ bits, two switch banks put two adjacent taps on the buses BUSE and BUSO,
 and a two-stage amplifier with sixteen interpolating input pairs forms the
 four fine bits and drives OUT as a follower. A beta-multiplier bias serves
 the amplifier, and a synchronous controller registers the code, drives
-every switch line and sequences wake-up. Every switch line is retimed by a
-latch next to its switches, so that all switches move at one instant.
+every switch line and sequences wake-up. Every switch line passes a latch
+next to its switches, which moves all switches at one instant only where the
+spine rises before the controller's new code (section 5).
 
 ```
  REFP --+-----------------+
@@ -52,9 +53,9 @@ clone, section 9). Section 4 gives every row at every corner.
 | Wake-up from PD to within 1 LSB | ss_hot | 0.719 us | at most 2 us | wake bench, extracted |
 | Phase margin into 2 pF | ff_hot | 69.4 deg | at least 55 deg | loop bench, amplifier schematic |
 | Active current, controller included | tt | 0.816 mA | at most 1.4 mA | active bench, kit-cell controller |
-| Power-down current, controller included | ff_hot | 0.898 uA | at most 2 uA | sleep bench, kit-cell controller |
+| Power-down current, controller included | ff_hot | 0.898 uA | at most 2 uA | sleep bench, kit-cell controller without junction areas or wiring (reads low, section 6) |
 | Output noise, 1 kHz to 8 MHz | ss_hot | 78.4 uVrms | at most 120 uVrms | .noise estimate, extracted |
-| Spread of the retimed switch gates | ss_cold | 0.0187 ns | at most 0.03 ns | spread run, banks extracted |
+| Spread of the retimed switch gates | ss_cold | 0.0187 ns | at most 0.03 ns | spread run, banks extracted, spine from an ideal source |
 | Size of the drawn blocks (string, banks, bias) | | 106.1 x 658.8 um and 42.4 x 62.4 um | | layout scripts |
 
 The design's one technique is time-constant equalisation. Every tap carries
@@ -165,7 +166,7 @@ seeds; those figures stand in the table as after the mend, outside CI.
 | Phase margin into 2 pF (deg) | 75.9 (76.0) | 78.9 (79.0) | 76.9 (77.1) | 69.4 (69.5) | at least 55 | loop | amplifier schematic, extracted bias |
 | Bias start-up (us) | 0.38 (0.38) | 0.54 (0.53) | 0.45 (0.45) | 0.29 (0.30) | at most 2 | startup | extracted |
 | Active current, controller included (mA) | 0.816 (0.765) |  |  |  | at most 1.4 | active | extracted, kit-cell controller |
-| Power-down current, controller included (uA) |  |  |  | 0.898 (0.723) | at most 2 | sleep | extracted, kit-cell controller |
+| Power-down current, controller included (uA) |  |  |  | 0.898 (0.723) | at most 2 | sleep | extracted, kit-cell controller without junction areas or wiring (reads low, section 6) |
 | Output noise, 1 kHz to 8 MHz, 85 C (uVrms) | 77.4 (77.4) |  | 78.4 (78.4) | 76.4 (76.4) | at most 120 | noise | extracted, .noise estimate |
 | Model against transistor SFDR (dB) | no figure; 0.45 after the mend (0.60) |  |  |  | at most 3 | agreement | model and extracted |
 | Stretch: model SFDR, 4096 samples, 223 cycles, worst of 20 seeds (dBc) | no figure; 73.6 and 73.8 on two seeds after the mend (67.8) |  |  |  | at least 66, printed only | stretch | model |
@@ -190,7 +191,7 @@ the agreement row where the transistors sit below the quantisation floor
 | Full-scale settling to 1 LSB (ns) | 25.2 (25.6) | 33.6 (33.9) | 32.5 (32.4) | 20.9 (20.9) | at most 40 | glitch |
 | Model against transistor SFDR (dB) |  | no figure; 0.01 after the mend (0.13) |  |  | at most 3 | agreement |
 | Model against transistor SFDR, equal compensation resistors (dB) | no figure; 0.70 after the mend (0.95) |  |  |  | at most 3 | agreement_equal |
-| Lines behind the spine's rise, fast view (ns) | 0.396 (new) |  |  |  | at least 0.15 | flow |
+| Lines behind the spine's rise, fast view, 5 fF on the spine pin (ns) | 0.396 (new) |  |  |  | at least 0.15 | flow |
 
 The noise figure is a .noise estimate at code 512, because ngspice has no
 periodic noise analysis for a clocked circuit. The wake bench wakes the
@@ -523,9 +524,16 @@ complementary outputs through equal inverters. The spine is the
 controller's clock behind its own clock gate, taken ahead of the clock
 tree, so its rising edge closes every latch before the registers' new code
 arrives, and its falling edge, half a period later, passes the code to
-every switch at one instant. The edges below count rising CLK edges from
-the first one that samples PD low, and follow from the RTL (two
-synchroniser stages, then 8 and 24 counts after bias_en).
+every switch at one instant. That order holds in the d_cosim benches, which
+give the spine 100 ps and the lines 300 ps, and in the flow's timing, which
+loads the spine pin with 5 fF. With the synthesised controller as kit-cell
+transistors (`spice/lieda_gates.spice`), whose clock gate drives the spine
+into the 41 latches directly, the spine rises after the lines at every
+corner, so the latches pass the code while transparent and the switch gates
+move soon after the rising CLK edge with the controller's own skew. The
+edges below count rising CLK edges from the first one that samples PD low,
+and follow from the RTL (two synchroniser stages, then 8 and 24 counts
+after bias_en).
 
 | Event | Edge |
 |---|---|
@@ -533,21 +541,20 @@ synchroniser stages, then 8 and 24 counts after bias_en).
 | amp_en rises, output pull-down released | 10 |
 | READY rises | 26 |
 | Lines leave the controller | two edges after D is sampled, with D changed at the falling edge |
-| Switch gates move | at the falling CLK edge after that, 1.5 periods after D is sampled, plus the delays below |
+| Switch gates move, d_cosim benches | at the falling CLK edge after that, 1.5 periods after D is sampled, plus the delays below |
 
-The latency from the CLK edge that samples D to the switch gates is 1.5
-periods (93.75 ns) plus the spine's delay from the falling CLK edge and
-the latch's own delay, about 1.9 ns at the slow corner:
+In the d_cosim benches the latency from the CLK edge that samples D to the
+switch gates is 1.5 periods (93.75 ns) plus the spine's delay from the
+falling CLK edge and the latch's own delay, about 1.9 ns at the slow
+corner:
 
 | Part | Value | Run |
 |---|---|---|
 | Falling CLK edge to the spine's fall at the controller's pin | 1.311 ns at the slow view, 0.437 ns at the fast view | flow bench, routed controller |
-| Spine's fall to every switch gate at VDD/2 | 0.591 to 0.610 ns at ss_cold | spread run, banks extracted, amplifier schematic |
+| Spine's fall to every switch gate at VDD/2 | 0.591 to 0.610 ns at ss_cold | spread run, banks extracted, amplifier schematic, spine from an ideal source |
 
-The d_cosim benches give the spine a 100 ps model delay and the lines
-300 ps, so that there too the spine closes the latches before the new code
-arrives, and every figure timed from an update is timed from the retimed
-gate of pair 15's BUSO switch (gso15) or from CLK plus this latency.
+Every figure of the d_cosim benches timed from an update is timed from the
+retimed gate of pair 15's BUSO switch (gso15) or from CLK plus this latency.
 
 PD is asynchronous. It drives the clock gates' enable directly, so the
 gates open on its release, and the first gated edge after a release close
@@ -562,12 +569,13 @@ between reset and the first wake-up.
 The routed controller (section 8) launches its lines at the slow view
 (ss_n40C_1v60) 2.46 to 2.59 ns after CLK on rising edges and 2.65 to 2.73
 ns on falling ones (`build/flow/arrivals.txt`, `make flow`), a spread that
-the latches now take out. The retiming's figures are below.
+the latches take out where the spine leads the lines. The retiming's
+figures are below.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Spread of the instants at which all 41 lines' switch gates, both switches of each pair, cross VDD/2 after the spine's fall, both edges, ss_cold | 0.0187 ns | 0.03 ns | `make spread`, banks extracted, amplifier schematic |
-| Every line behind the spine's rising edge at the fast view | 0.396 ns | at least 0.15 ns | flow bench, row spine_hold |
+| Spread of the instants at which all 41 lines' switch gates, both switches of each pair, cross VDD/2 after the spine's fall, both edges, ss_cold | 0.0187 ns | 0.03 ns | `make spread`, banks extracted, amplifier schematic, spine from an ideal source |
+| Every line behind the spine's rising edge at the fast view, 5 fF on the spine pin | 0.396 ns | at least 0.15 ns | flow bench, row spine_hold |
 | Sine at ss_cold with each line at its routed rise and fall delay | 69.63 dBc | within 0.3 dB of the sine bench's 69.52 dBc | `make skew-sine`, string, banks and bias extracted |
 | Setup and hold slack, slow and fast views with 5 % derate | 0.048 ns, 0.144 ns | at least 0 | flow bench, the run of d176b37 |
 
@@ -578,14 +586,16 @@ with one common delay (`make skew-sine` on f658f94).
 
 The macro has two modes. While PD is low it converts, and while PD is high
 the bias, the amplifier and the line drivers are off, OUT is pulled to VSS,
-the switch lines hold their code in their latches, the spine is held low and
-only the two clock gates' latches see CLK. The currents below are VDD
+the switch lines hold their code in their latches, the spine is held low
+and only the two clock gates' latches see CLK. The currents below are VDD
 currents of the macro with the controller as kit-cell transistors from the
-flow's synthesis (the run of d176b37, string, banks and bias extracted, amplifier
-schematic). The active figure is the mean over 16 updates of the test sine
-from the second update after READY, and the power-down figure the mean over
-16 clock periods with D toggling, 1 us after a power-down that follows 16
-updates of conversion.
+flow's synthesis (the run of d176b37, string, banks and bias extracted,
+amplifier schematic). The kit-cell controller is written from the kit's
+cell netlists, which carry no junction areas or wiring, so the controller's
+share of both figures reads low, the power-down figure most. The active
+figure is the mean over 16 updates of the test sine from the second update
+after READY, and the power-down figure the mean over 16 clock periods with
+D toggling, 1 us after a power-down that follows 16 updates of conversion.
 
 | Mode | Corner | Current | Previous (f658f94) | Limit |
 |---|---|---|---|---|
@@ -606,7 +616,7 @@ the run of d176b37).
 |---|---|
 | Banks, extracted, tapsel_sleep bench | 0.016 uA |
 | Bias, amplifier and their enables, the rest of the sleep figure | 0.028 uA |
-| Controller, synthesised netlist, both gate latches clocked, D toggling | 0.854 uA |
+| Controller, synthesised netlist, kit cell netlists without junction areas or wiring, both gate latches clocked, D toggling | 0.854 uA |
 | Macro, sleep bench | 0.898 uA, limit 2 |
 
 The routed controller holds timing-repair buffers, clock buffers and tap
@@ -767,7 +777,7 @@ before the spine's clock gate, in brackets.
 | Cells in the final netlist | 262, with 61 flip-flops, two clock gates, 63 buffers and 13 clock buffers (328 placed with 75 tap cells, one clock gate) |
 | Routing, DRC and antenna violations, unrouted nets | 0 (0) |
 | Worst setup and hold slack, slow and fast views, 5 % derate | 0.048 ns, 0.144 ns (0.071 ns, 0.126 ns) |
-| Every line behind the spine's rise, fast view | 0.396 ns |
+| Every line behind the spine's rise, fast view, 5 fF on the spine pin | 0.396 ns |
 
 ## 9. Verification
 
@@ -832,7 +842,7 @@ deck or a command in `signoff/lieda.toml`.
 | agreement, agreement_equal, stretch | The model against the transistor sine, and its long record |
 | logic | The Verilator bench against its own tap map, and the Icarus reset test |
 | flow | The stock OpenROAD flow and the routed block's timing at the slow and fast views, with every line's hold behind the spine |
-| spread (block run) | lieda_core with the banks extracted at ss_cold: every retimed switch gate's crossing after the spine's fall |
+| spread (block run) | lieda_core with the banks extracted at ss_cold and the spine from an ideal source: every retimed switch gate's crossing after the spine's fall |
 | tapsel_sleep, tapsel_cap (`signoff/lieda_tapsel.toml`) | The extracted banks' power-down current at ff_hot with CLK running, and the capacitance of every row line and bus |
 | bias_startup (`signoff/lieda_bias.toml`) | The extracted bias alone with the amplifier's bias load, after enable and after a slow supply ramp |
 
@@ -901,8 +911,10 @@ spread at the amplifier input (0.188 ns by the sizing model at ss_cold
 against 0.15 ns, section 4.4), the switch-resistance change from its tt
 profile (0.362 ns at ss_cold against its 0.04 ns share), and the same
 wiring at every junction of the string (section 8). The retimed switch
-lines meet their 0.03 ns spread (0.0187 ns, section 5), so the arrival
-spread of the controller's lines, open in the previous landing, is closed.
+lines meet their 0.03 ns spread (0.0187 ns, section 5) with the spine from
+an ideal source. With the kit-cell controller driving the spine the lines
+are not retimed, and the arrival spread of the controller's lines stays
+open.
 
 On the drawn banks the planted model without settling is no longer caught:
 with equal resistors the transistors read 67.89 dBc at tt, only 2 dB under
