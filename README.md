@@ -786,9 +786,9 @@ drawn blocks against the specification's rows. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. Each configuration in
 `signoff/` judges one part:
 
-| Configuration | Judges | Verdict in the run of 7828666 |
+| Configuration | Judges | Verdict in the run of f2fe770 |
 |---|---|---|
-| `signoff/lieda.toml` | the whole macro, with the string, the banks and the bias extracted (capacitance) and the amplifier a schematic | SIGNOFF FAIL, because the pending row of the model fault had its key run into its reason, so the fault's listed miss was not covered. The row is mended, and the glitch row and that fault are the only items that failed. No run has been made since the mend |
+| `signoff/lieda.toml` | the whole macro, with the string, the banks and the bias extracted (capacitance) and the amplifier a schematic | SIGNOFF OPEN: the glitch row and the model fault fail, and both stand on the open list |
 | `signoff/lieda_string.toml` | the drawn string alone: DRC, LVS, extraction with wire resistance and string_inl | SIGNOFF PASS |
 | `signoff/lieda_tapsel.toml` | the drawn banks: DRC, LVS, extraction and tapsel_powerdown_current | SIGNOFF PASS |
 | `signoff/lieda_bias.toml` | the drawn bias: DRC, LVS, extraction and bias_startup | SIGNOFF PASS |
@@ -810,21 +810,23 @@ two commands do all the set-up and run the work:
 `.ci/run` installs the system packages, builds with four jobs, runs the
 tests beside the sign-off and prints the open items of `signoff/pending`.
 `make signoff` runs `signoff/lieda.toml` on eight cores and the block
-configurations one after another beside it on two. The run of 7828666 on a
-clean clone took 5792 s of wall time and 514 CPU-minutes on 8 cores,
-against the aim of 30 minutes (section 10): 4628 s for the rows of
-`signoff/lieda.toml`, 1095 s for its faults, and about 25 minutes for the
-block configurations beside them. Its unit tests passed (375 tests in
-512 s). `signoff/lieda.toml` ended in SIGNOFF FAIL rather than OPEN only
-because the model fault's pending row had its key run into its reason, so
-the fault's listed miss was not covered. The row has been mended since. Every transient of the macro takes 15 to 33 minutes a corner
-beside the other jobs, because the extracted banks and the 41 retiming
-latches are in every deck, and the model fault reruns the agreement_equal
-row's own transient of about 18 minutes after the rows. In job time the
-run spent 7754 s on the sine bench, 8707 s on the 80 linearity samples,
-5615 s on the wake bench, 2781 s on the glitch bench, 2027 s on the active
-and sleep benches and 1182 s on agreement_equal. The run of 4fab0ce in CI
-had stopped at its 7200 s limit, and design note 7.9 gives what was changed
+configurations one after another beside it on two. The run of f2fe770 on a
+clean clone took 2524 s of wall time on 8 cores, against the aim of 30
+minutes (section 10): 1984 s for the rows of `signoff/lieda.toml` and 506 s
+for its faults. Its unit tests passed (375 tests in 140 s). The run of
+7828666 on a clean clone had taken 5792 s and 514 CPU-minutes (4628 s for
+the rows, 1095 s for the faults), and why the run of f2fe770 took less than
+half of that was not looked into. The run of 7828666 ended in SIGNOFF FAIL
+only because the model fault's pending row had its key run into its reason;
+the row was mended in 45043bd, and the run of f2fe770 is the first to
+finish since. In the run of 7828666 every transient of the macro took 15 to
+33 minutes a corner beside the other jobs, because the extracted banks and
+the 41 retiming latches are in every deck, and the model fault reruns the
+agreement_equal row's own transient after the rows. In job time that run
+spent 7754 s on the sine bench, 8707 s on the 80 linearity samples, 5615 s
+on the wake bench, 2781 s on the glitch bench, 2027 s on the active and
+sleep benches and 1182 s on agreement_equal. The run of 4fab0ce in CI had
+stopped at its 7200 s limit, and design note 7.9 gives what was changed
 since. Each change gave the same figures, except that the sine bench now
 runs without the HSPICE compatibility mode (section 4.1).
 
@@ -923,7 +925,7 @@ and at ss_cold, where the two part, the model as it is reads 5.0 dB from
 the transistors with equal resistors. The fault stands on the open list
 as a listed miss.
 
-CI is far past its aim of 30 minutes (section 9), and a linearity sample
+CI is past its aim of 30 minutes (section 9), and a linearity sample
 and a stretch sample take longer than their aims. The amplifier's drawing,
 its amp_phase_margin row on the extracted amplifier, the macro's assembly
 with its LEF and macro_powerdown_current row, the supply benches on the
