@@ -54,23 +54,24 @@ the kit's ff_100C_1v95 Liberty puts near 1.1 uA at ff_hot on top of about
 synchroniser runs on the gated clock, so only the latch sees CLK. The gate
 stays open while the first synchroniser stage is set, because a PD pulse
 shorter than a period could otherwise leave it set with the gate closed.
-The synthesised controller alone draws 0.70 uA at ff_hot in power-down
-with D toggling, and 45.7 uA while converting (``signoff sim
-signoff/lieda.toml ctrl_sleep --corner ff_hot``, kit-cell transistors).
+The synthesised controller alone, then with one clock gate, drew 0.70 uA
+at ff_hot in power-down with D toggling, and 45.7 uA while converting
+(``signoff sim signoff/lieda.toml ctrl_sleep --corner ff_hot`` on
+34aef21, kit-cell transistors).
 
 1.5 The kit cells made the supply benches slow
 ----------------------------------------------
 
-The synthesised controller is 189 cells with 2738 transistors, three times
-the analog core's count. The kit's models carry their bins inside each
-device's subcircuit, so ngspice spent about three minutes expanding the
-controller before the first time point, and about 13 ms for each Newton
-iteration of it. The first active bench with the kit-cell controller, a
-4.4 us transient, had not finished after 30 minutes. The active bench now
-averages 16 updates from the second update after READY, the sleep bench
-powers down 16 updates after release instead of 48, and both decks take
-the KLU solver, which cut the controller's analysis time by a quarter in a
-0.6 us trial.
+The synthesised controller was 189 cells with 2738 transistors at 34aef21,
+three times the analog core's count. The kit's models carry their bins
+inside each device's subcircuit, so ngspice spent about three minutes
+expanding the controller before the first time point, and about 13 ms for
+each Newton iteration of it. The first active bench with the kit-cell
+controller, a 4.4 us transient, had not finished after 30 minutes. The
+active bench now averages 16 updates from the second update after READY,
+the sleep bench powers down 16 updates after release instead of 48, and
+both decks take the KLU solver, which cut the controller's analysis time by
+a quarter in a 0.6 us trial.
 
 The kit's cell netlists carry no junction areas or perimeters, so their
 drain junctions leak nothing in the benches. In a trial at ff and 85 C, an

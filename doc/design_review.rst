@@ -77,7 +77,7 @@ reviews' own estimates by calculation, not runs of this project.
        (R15). The sleep and active benches simulate the synthesised
        controller as kit standard cells.
      - The active and sleep benches, whose macro (spice/lieda_gates.spice)
-       holds the flow's synthesis of the RTL as 189 kit cells.
+       holds the flow's synthesis of the RTL as 191 kit cells.
    * - R7
      - The start-up branch of the bias conducts into the power-down clamps.
      - Medium
@@ -221,7 +221,8 @@ each case now.
      - Only the clock-gate latch sees CLK in power-down. PD drives the
        gate's enable directly and the synchroniser runs on the gated clock.
      - The ctrl_sleep block run of the synthesised controller alone at
-       ff_hot (0.70 uA in power-down with D toggling), the sleep bench with
+       ff_hot (0.854 uA in power-down with D toggling, kit cell netlists,
+       ``signoff sim`` on 107211b), the sleep bench with
        the kit-cell controller and its powerdown_current row, and the logic
        bench, which fails on any gated clock edge in power-down once the
        sequencer has cleared.

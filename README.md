@@ -606,11 +606,11 @@ The power-down budget below follows the measured figures. The synthesised
 controller alone, as kit-cell transistors at ff_hot with the sleep bench's
 stimulus and its spine loaded, draws 0.854 uA in power-down and 49.7 uA
 while converting (`signoff sim signoff/lieda.toml ctrl_sleep --corner
-ff_hot` on 8b2cf03); the second clock gate's latch, which the spine needs,
-adds to the 0.70 uA of the controller with one gate. The extracted banks
-alone draw 0.0158 uA in power-down at ff_hot with CLK running, their lines
-held and the spine low (tapsel_sleep bench, `signoff/lieda_tapsel.toml`,
-the run of d176b37).
+ff_hot` on 8b2cf03, and again on 107211b); the second clock gate's latch,
+which the spine needs, adds to the 0.70 uA of the controller with one gate
+(the same command on 34aef21). The extracted banks alone draw 0.0158 uA in
+power-down at ff_hot with CLK running, their lines held and the spine low
+(tapsel_sleep bench, `signoff/lieda_tapsel.toml`, the run of d176b37).
 
 | Item | Power-down at ff_hot |
 |---|---|
