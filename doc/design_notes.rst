@@ -631,23 +631,26 @@ are aligned to, had been written with no space before its reason, so signoff
 read the key ``lieda:faults:model_drops_settlingon``, which covered nothing.
 A key longer than the column now takes two spaces before its reason.
 
-7.11 The kit-cell controller misses some falling edges
-------------------------------------------------------
+7.11 The active deck's 1 ns step makes kit-cell flops miss falling edges
+------------------------------------------------------------------------
 
 The active bench at tt, as signoff writes it in the run of 107211b, was run
 again with the controller's lines, the banks' and pairs' switch gates, the
 controller's code register and its decode nets saved, and the same deck
 with the corner files of ss_cold, ss_hot and ff_hot. The order of spine and
-lines reads as in section 5 of the datasheet at all four corners, but some
-updates carry the wrong code: at the rising edge of 2.281 us at tt the
-flops code_0, rowe1, rowo0 and col7 stay at one for the whole period with
-their D input at zero, while the other flops on the same gated clock change
-as they should, so two even rows, two odd rows and two columns are on at
-once for a period. Read 6 ns before the next update, OUT is more than 6 LSB
-from the code at 3 of 28 updates at tt, 4 at ss_cold, none at ss_hot and 2
-at ff_hot (272 mV off at 3.03 us). The gated clock that drives all 61 flops
-of the synthesised netlist rises in 1.3 ns (10 to 90 %) at tt. Whether the
-miss is a race in that unbuffered clock net or a numerical one was not
-found, and there is no fix yet. The logic bench runs the RTL and does not
-see it; the supply figures come from this view, and the open list carries
-it (ctrl_gates_missed_falls).
+lines reads as in section 5 of the datasheet at all four corners, but with
+the deck's maximum step of 1 ns some updates carry the wrong code: at the
+rising edge of 2.281 us at tt the flops code_0, rowe1, rowo0 and col7 stay
+at one for the whole period with their D input at zero, while the other
+flops on the same gated clock change as they should, so two even rows, two
+odd rows and two columns are on at once for a period. Read 6 ns before the
+next update, OUT is more than 6 LSB from the code at 4 of 28 updates at
+ss_cold, none at ss_hot and 2 at ff_hot (272 mV off at 3.03 us). The gated
+clock that drives all 61 flops rises in 1.3 ns (10 to 90 %) at tt, little
+more than one such step. The deck of b05e95f at tt, written by ``signoff
+sim`` and run by hand with OUT saved, was read over the 29 updates from 1.3
+to 3.1 us against a straight line through the codes, with one edge of
+latency: with its 1 ns step 3 updates are more than 6 LSB off (128 LSB at
+worst), and with only its maximum step changed to 0.25 ns none is, the
+worst 0.005 LSB. The miss is an error of the integration, not of the
+flops.

@@ -592,13 +592,13 @@ currents of the macro with the controller as kit-cell transistors from the
 flow's synthesis (the run of d176b37, string, banks and bias extracted,
 amplifier schematic). The kit-cell controller is written from the kit's
 cell netlists, which carry no junction areas or wiring, so the controller's
-share of both figures reads low, the power-down figure most. In that view
-some of the controller's flops also miss a falling edge at a few updates,
-which puts two rows and two columns on at once for a period (design note
-7.11), a fault whose cause is not found yet. The active figure is the mean
-over 16 updates of the test sine from the second update after READY, and
-the power-down figure the mean over 16 clock periods with D toggling, 1 us
-after a power-down that follows 16 updates of conversion.
+share of both figures reads low, the power-down figure most. With the
+active deck's 1 ns maximum step some of that view's flops miss a falling
+edge at a few updates, an error of the step that a 0.25 ns step removes
+(design note 7.11). The active figure is the mean over 16 updates of the
+test sine from the second update after READY, and the power-down figure the
+mean over 16 clock periods with D toggling, 1 us after a power-down that
+follows 16 updates of conversion.
 
 | Mode | Corner | Current | Previous (f658f94) | Limit |
 |---|---|---|---|---|
