@@ -634,23 +634,24 @@ A key longer than the column now takes two spaces before its reason.
 7.11 The active deck's 1 ns step makes kit-cell flops miss falling edges
 ------------------------------------------------------------------------
 
-The active bench at tt, as signoff writes it in the run of 107211b, was run
-again with the controller's lines, the banks' and pairs' switch gates, the
-controller's code register and its decode nets saved, and the same deck
-with the corner files of ss_cold, ss_hot and ff_hot. The order of spine and
-lines reads as in section 5 of the datasheet at all four corners, but with
-the deck's maximum step of 1 ns some updates carry the wrong code: at the
-rising edge of 2.281 us at tt the flops code_0, rowe1, rowo0 and col7 stay
-at one for the whole period with their D input at zero, while the other
-flops on the same gated clock change as they should, so two even rows, two
-odd rows and two columns are on at once for a period. Read 6 ns before the
-next update, OUT is more than 6 LSB from the code at 4 of 28 updates at
-ss_cold, none at ss_hot and 2 at ff_hot (272 mV off at 3.03 us). The gated
-clock that drives all 61 flops rises in 1.3 ns (10 to 90 %) at tt, little
-more than one such step. The deck of b05e95f at tt, written by ``signoff
-sim`` and run by hand with OUT saved, was read over the 29 updates from 1.3
-to 3.1 us against a straight line through the codes, with one edge of
-latency: with its 1 ns step 3 updates are more than 6 LSB off (128 LSB at
-worst), and with only its maximum step changed to 0.25 ns none is, the
-worst 0.005 LSB. The miss is an error of the integration, not of the
-flops.
+The active deck at tt, as ``signoff sim signoff/lieda.toml active --corner
+tt`` writes it on b05e95f (string, banks and bias extracted, amplifier
+schematic, controller from the kit's plain cell netlists), was run by hand
+twice with OUT, the gated clock, the code flops and the row and column
+lines saved: once with its maximum step of 1 ns and once with only that
+step changed to 0.25 ns. OUT was read 6 ns before each rising CLK edge over
+the 29 updates from 1.3 to 3.1 us against a straight line through the
+codes, with one edge of latency.
+
+With the 1 ns step, code_0 reads one 20 ns after the gated clock's edge of
+2.282 us with its D input at zero, and code_0 and code_7 after that of 2.470
+us. OUT is more than 6 LSB off at the reads of 2.338, 2.525 and 2.588 us
+(128 LSB at worst); at the first two, two even rows and two odd rows are on,
+and at the third no even row. With the 0.25 ns step every code flop takes
+its D at each gated edge after reset, one even row and one odd row are on at
+those reads, and no update is more than 6 LSB off (0.005 LSB at worst). The
+gated clock that drives all 61 flops rises in 1.25 to 1.27 ns (10 to 90 %),
+little more than one step of 1 ns. The miss is an error of the integration,
+not of the flops. The active and sleep benches read only supply currents and
+keep the 1 ns step; a run that reads OUT or the lines through the kit-cell
+controller takes 0.25 ns.
