@@ -481,7 +481,10 @@ class Tapsel:
         left, right = self.slot_x[slots[0]] - half, self.slot_x[slots[-1]] + half
         draw.box("nsdm", left - 0.125, d_bottom - 0.125, right + 0.125, d_top + 0.125)
         draw.box("lvtn", left - 0.2, d_bottom - 0.2, right + 0.2, d_top + 0.2)
-        draw.box("npc", left, centre - 0.25, right, centre + 0.25)
+        # npc encloses every gate licon by 0.1 um (licon.15); the first gate
+        # contact lies nearer than that to the diffusion's left edge
+        first_contact = snap(self.slot_x[slots[0]] - 0.205) - 0.085
+        draw.box("npc", min(left, first_contact - 0.1), centre - 0.25, right, centre + 0.25)
         self.column_extent = (left, right)
 
     # ---- Gate lines of the column bank --------------------------------------
