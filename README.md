@@ -684,7 +684,7 @@ beside those of the CI run of f658f94.
 | Check | Result | Previous (f658f94) |
 |---|---|---|
 | Size | 106.1 x 555.1 um, 58,905 um^2 | 106.1 x 547.3 um, 58,082 um^2 |
-| DRC, KLayout and Magic | no errors | no errors |
+| DRC, KLayout (`sky130A_mr.drc`) and Magic | no errors | no errors |
 | LVS, Magic and netgen | 738 devices and 68 ports match | match |
 | Extraction with wire resistance (rc) | 4553 fF and 8319 resistors of wiring, which string_dc simulates | done |
 | string_inl, 20 seeds (LSB) | 0.430 at tt, 0.433 at ss_cold, 0.429 at ss_hot, 0.426 at ff_hot | 0.473, 0.477, 0.461, 0.472 |
@@ -717,13 +717,18 @@ from tap 64 to BUSE and the dummy 20 um junction on BUSO with its gate on
 the substrate strip. The latches and drivers of the 25 lines stand in two
 rows under the row bank, each row-line latch under its own row switch, and
 the column gate lines reach up the left margin, each with the same riser,
-trunk and drop. The checks of `signoff/lieda_tapsel.toml` in the run of d176b37 are
-below.
+trunk and drop. The checks of `signoff/lieda_tapsel.toml` in the run of 0977b2b are
+below, with one more DRC deck, the kit's `sky130A.lydrc` with its
+front-end rules on (`FEOL = true` in a copy outside the checkout, run by
+`klayout -b -rd input=build/layout/lieda_tapsel.gds -r` on 0977b2b),
+which holds rules that the sign-off DRC's `sky130A_mr.drc` lacks, licon.15
+among them.
 
 | Check | Result |
 |---|---|
 | Size | 106.1 x 103.7 um, 11,004 um^2 |
-| DRC, KLayout and Magic | no errors |
+| DRC, KLayout (`sky130A_mr.drc`) and Magic | no errors |
+| DRC, KLayout (`sky130A.lydrc`, front-end rules on) | no items |
 | LVS, Magic and netgen | 533 devices and 95 ports match |
 | Extraction (capacitance) | 2127 fF of wiring, which every macro bench simulates |
 | tapsel_powerdown_current at ff_hot, power-down, lines held, CLK running, spine low | 0.0158 uA, limit 2 uA |
@@ -759,7 +764,7 @@ device from `spice/lieda_bias.spice`. The checks of
 | Check | Result |
 |---|---|
 | Size | 42.4 x 62.4 um, 2,646 um^2 |
-| DRC, KLayout and Magic | no errors |
+| DRC, KLayout (`sky130A_mr.drc`) and Magic | no errors |
 | LVS, Magic and netgen | 18 devices and 5 ports match |
 | Extraction (capacitance) | 231.8 fF of wiring |
 | bias_startup after enable, tt, ss_cold, ss_hot, ff_hot (us) | 0.378, 0.536, 0.447, 0.295, limit 2 |
