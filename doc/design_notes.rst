@@ -655,3 +655,16 @@ little more than one step of 1 ns. The miss is an error of the integration,
 not of the flops. The active and sleep benches read only supply currents and
 keep the 1 ns step; a run that reads OUT or the lines through the kit-cell
 controller takes 0.25 ns.
+
+7.12 The sign-off DRC deck has no licon.15
+------------------------------------------
+
+The kit's rule licon.15 asks npc to enclose every poly contact by 0.1 um.
+The sign-off DRC runs ``sky130A_mr.drc``, which has no licon.15, and
+Magic's deck; the kit's ``sky130A.lydrc`` has it among its front-end rules,
+which that deck leaves off unless ``FEOL = true``. The npc strip over the
+column bank's gate contacts began at the left edge of the first switch's
+diffusion, 0.05 um from that switch's gate contact, and only
+``sky130A.lydrc`` with front-end rules on reported it. The strip now begins
+0.1 um left of the first gate contact, and that deck reports no item on the
+banks (by hand on 0977b2b, section 8 of the README).
