@@ -737,7 +737,7 @@ among them.
 The extracted capacitance of every row line and of both buses, devices and
 wiring counted, from the tapsel_cap bench on the extracted banks at tt
 (`signoff sim signoff/lieda_tapsel.toml tapsel_cap --corner tt` on
-d176b37, extracted banks), against the budgets of the LIEDA architecture,
+c848800, extracted banks), against the budgets of the LIEDA architecture,
 section 10.6 (row lines within 10 % of each other, buses within 5 %):
 
 | Net | Row 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
